@@ -63,6 +63,17 @@ namespace eval make_tables {
     foreach width {1 2 3 4 10} {
         lappend chain_devices [list $pfet_lvt $width 0.35]
     }
+    # The Schmitt stage on d with the buffer that loads run: its fixed devices
+    # and the feedback widths the sizer may draw, each at every rail of the
+    # grid. Below a 0.7 V rail the stage stops switching back at the cold corners.
+    variable trigger_parts [dict create trigger_n [list $nfet 2 0.15] trigger_series [list $nfet 2 0.15] \
+        trigger_p [list $pfet 4 0.18] buffer_n [list $nfet 1 0.15] buffer_p [list $pfet_lvt 4 0.35]]
+    variable trigger_feedback [lmap width {2 4 8} {list $nfet $width 0.15}]
+    variable trigger_rails {0.7 2 0.05}
+    # Half the sweep (s). At 20 us d moves about as fast as it does at the end
+    # of the timer, so the thresholds carry the stage's own lag on a low rail.
+    variable trigger_ramp 20e-6
+    lappend off_devices [list $nfet 8 0.15]
     variable gate_devices [list [list $nfet 5 0.15] [list $nfet 10 0.15] [list $nfet 20 0.15] \
         [list $pfet 10 0.18] [list $pfet_lvt 3 0.35]]
 
@@ -355,6 +366,39 @@ proc make_tables::density_deck {corner} {
     return [join $lines \n]
 }
 
+# Every feedback width at every rail, each copy with its own supply and its d
+# at a share of that supply. The share climbs from 0 to 1 and falls back over
+# twice trigger_ramp, so run falls at the rising threshold and rises at the
+# falling one. A DC sweep does not keep to one branch of the stage.
+proc make_tables::trigger_deck {corner} {
+    variable trigger_parts
+    variable trigger_feedback
+    variable trigger_rails
+    variable trigger_ramp
+    set lines [deck_head "Schmitt stage thresholds on d" $corner]
+    lappend lines "Vshare share 0 PWL(0 0 ${trigger_ramp} 1 [expr {2 * $trigger_ramp}] 0)"
+    set measures {}
+    set index 0
+    foreach feedback $trigger_feedback {
+        foreach rail [grid {*}$trigger_rails] {
+            incr index
+            lappend lines "Vrail$index rail$index 0 $rail" "Ed$index d$index 0 share 0 $rail" \
+                [instance Xn$index hold$index d$index 0 0 [dict get $trigger_parts trigger_n]] \
+                [instance Xs$index run$index d$index hold$index 0 [dict get $trigger_parts trigger_series]] \
+                [instance Xf$index rail$index run$index hold$index 0 $feedback] \
+                [instance Xp$index run$index d$index rail$index rail$index [dict get $trigger_parts trigger_p]] \
+                [instance Xbn$index done$index run$index 0 0 [dict get $trigger_parts buffer_n]] \
+                [instance Xbp$index done$index run$index rail$index rail$index [dict get $trigger_parts buffer_p]]
+            set half [expr {$rail / 2.0}]
+            lappend measures "meas tran up$index when v(run$index)=$half fall=1" \
+                "meas tran down$index when v(run$index)=$half rise=1" \
+                "echo trigger $index \$&up$index \$&down$index"
+        }
+    }
+    lappend lines .control "tran 5n [expr {2 * $trigger_ramp}]" {*}$measures .endc .end
+    return [join $lines \n]
+}
+
 proc make_tables::chain_deck {corner} {
     variable chain_devices
     variable chain_vgs
@@ -630,6 +674,41 @@ proc make_tables::chain_table {folder corner} {
     return $table
 }
 
+# Rising and falling thresholds on d (V) of each feedback width at every rail
+proc make_tables::trigger_table {folder corner} {
+    variable trigger_feedback
+    variable trigger_rails
+    variable trigger_ramp
+    simulate $folder trigger [trigger_deck $corner]
+    set rails [grid {*}$trigger_rails]
+    set times [dict create]
+    foreach line [read_lines [file join $folder trigger.log]] {
+        if {[lindex $line 0] ne "trigger"} continue
+        lassign $line - index up down
+        if {[llength $line] != 4 || ![string is double -strict $up] || ![string is double -strict $down]} {
+            error "make_tables: trigger.log: can't read '$line'"
+        }
+        dict set times $index [list $up $down]
+    }
+    set table {}
+    set index 0
+    foreach feedback $trigger_feedback {
+        set rise {}
+        set fall {}
+        foreach rail $rails {
+            incr index
+            if {![dict exists $times $index]} {
+                error "make_tables: the Schmitt stage with feedback [join $feedback] does not switch both ways on a $rail V rail at [dict get $corner name]"
+            }
+            lassign [dict get $times $index] up down
+            lappend rise [value [expr {$up / $trigger_ramp * $rail}]]
+            lappend fall [value [expr {(2.0 - $down / $trigger_ramp) * $rail}]]
+        }
+        dict set table [key $feedback] [dict create v $rails rise $rise fall $fall]
+    }
+    return $table
+}
+
 proc make_tables::sweep_table {folder corner name devices grid_spec axis} {
     simulate $folder $name [${name}_deck $corner]
     set grid [grid {*}$grid_spec]
@@ -811,6 +890,7 @@ proc make_tables::write_corner {corner} {
     variable drive_grid
     variable off_devices
     variable off_grid
+    variable trigger_parts
 
     set name [dict get $corner name]
     set folder [file join $root build tables $name]
@@ -828,6 +908,7 @@ proc make_tables::write_corner {corner} {
     set off [sweep_table $folder $corner off $off_devices $off_grid vds]
     set gate [gate_table $folder $corner]
     set chain [chain_table $folder $corner]
+    set trigger [trigger_table $folder $corner]
     lassign [passive_tables $folder $corner] resistor capacitor
 
     set version [lindex [regexp -inline {ngspice-\S+} [exec ngspice -v]] 0]
@@ -837,7 +918,7 @@ proc make_tables::write_corner {corner} {
 
     set lines [list \
         "# Generated by $generator from $kit_lib section [dict get $corner process] with $passives; do not edit" \
-        "format 2" \
+        "format 3" \
         "corner $name" \
         "process [dict get $corner process]" \
         "vdd [dict get $corner vdd]" \
@@ -847,13 +928,15 @@ proc make_tables::write_corner {corner} {
         "kit [list $kit]" \
         "simulator $version" \
         "instances [list $instance_text]" \
-        "units [list [dict create density mA/um drive mA/um off nA/um gate fF/um chain mA/um \
+        "units [list [dict create density mA/um drive mA/um off nA/um gate fF/um chain mA/um trigger V \
             resistance ohm square ohm/square capacitance fF area fF/um2 perimeter fF/um]]" \
         [format_table density $density] \
         [format_table drive $drive] \
         [format_table off $off] \
         [format_table gate $gate] \
         [format_table chain $chain] \
+        [format_table trigger $trigger] \
+        "trigger_parts [list [dict map {part device} $trigger_parts {key $device}]]" \
         [format_table resistor $resistor] \
         [format_table capacitor $capacitor]]
 

@@ -913,20 +913,29 @@ proc clamp::main {rows {x0 0}} {
     # logic devices and their nets
     # ring bottoms sit on the top edge of the VSS rail, ring tops under the VDD rail
     set ring_y0 [expr {$rail - $ring - [u 0.1]}]
+    # VDD, hold and stack share the lowest track.  trigger_feedback leads the
+    # NMOS row with the other trigger devices next to it, so VDD's track ends
+    # at its drain, hold's starts at its source, and stack's lies further right.
     set nmos {
-        pulldown {gate b VSS}
-        inv_n    {b a VSS}
-        nand_nd  {stack d VSS}
-        nand_nx  {a x stack}
-        switch   {d o1 VSS}
-        detect_n {o1 x VSS}
+        trigger_feedback {VDD run hold}
+        trigger_series   {run d hold}
+        trigger_n        {hold d VSS}
+        pulldown         {gate b VSS}
+        inv_n            {b a VSS}
+        nand_nd          {stack done VSS}
+        nand_nx          {a x stack}
+        buffer_n         {done run VSS}
+        switch           {d o1 VSS}
+        detect_n         {o1 x VSS}
     }
     set pmos {
-        pullup   {gate b VDD}
-        inv_p    {b a VDD}
-        nand_pd  {a d VDD}
-        nand_px  {a x VDD}
-        detect_p {o1 x VDD}
+        pullup    {gate b VDD}
+        inv_p     {b a VDD}
+        nand_pd   {a done VDD}
+        nand_px   {a x VDD}
+        buffer_p  {done run VDD}
+        trigger_p {run d VDD}
+        detect_p  {o1 x VDD}
     }
     set gap [u 0.8]
     set heights {}
@@ -935,7 +944,7 @@ proc clamp::main {rows {x0 0}} {
     }
     set ny [expr {$ring_y0 + $ring + $gap}]
     set ny1 [expr {$ny + [tcl::mathfunc::max {*}$heights] + $gap + $ring}]
-    set tracks {stack gate b a o1 d x}
+    set tracks {{VDD hold stack} gate b a o1 done run d x}
     set pitch [u 0.8]
     set channel [expr {[u 1.6] + ([llength $tracks] - 1) * $pitch}]
     set ys [track_heights $tracks [expr {$ny1 + [u 0.8]}] $pitch]
@@ -1026,6 +1035,11 @@ proc clamp::main {rows {x0 0}} {
         via_at via1 $fx $fy
         exit_to_track $net [expr {$fx - [u 0.1]}] [expr {$fx + [u 0.1]}] $fy
     }
+
+    # trigger_feedback's drain is VDD on the NMOS side of the channel, so a
+    # VDD track takes it to r_delay's start head, whose line runs to the rail
+    lassign [head_centre [dict get $resistors r_delay start]] sx sy
+    exit_to_track VDD [expr {$sx - [u 0.2]}] [expr {$sx + [u 0.2]}] $sy
 
     set cx0 [expr {$x_drop + [u 1.7]}]
     lassign [mim c_detect $cx0 [u 0.8]] detect_plate detect_capm
@@ -1135,11 +1149,14 @@ proc clamp::main {rows {x0 0}} {
     return [list $left 0 $right $height]
 }
 
+# Nets grouped in one element of the order share a height
 proc clamp::track_heights {order y0 pitch} {
     set ys [dict create]
     set k 0
-    foreach net $order {
-        dict set ys $net [expr {$y0 + $k * $pitch}]
+    foreach group $order {
+        foreach net $group {
+            dict set ys $net [expr {$y0 + $k * $pitch}]
+        }
         incr k
     }
     return $ys
@@ -1184,11 +1201,28 @@ proc clamp::draw_tracks {ys} {
         }
         dict set spans $net [list $lo $hi]
     }
+
+    # tracks that share a height keep the m1 spacing (m1.2)
+    set space [u 0.14]
+    set nets [dict keys $spans]
+    for {set i 0} {$i < [llength $nets]} {incr i} {
+        set net [lindex $nets $i]
+        lassign [dict get $spans $net] lo hi
+        foreach other [lrange $nets [expr {$i + 1}] end] {
+            if {[dict get $ys $net] != [dict get $ys $other]} continue
+            lassign [dict get $spans $other] lo2 hi2
+            if {$hi + $space > $lo2 && $hi2 + $space > $lo} {
+                fail "the tracks of $net and $other share a height and meet near x [expr {max($lo, $lo2) * 0.005}] um"
+            }
+        }
+    }
+
     dict for {net span} $spans {
         lassign $span lo hi
         set ty [dict get $ys $net]
         rect m1 $lo [expr {$ty - $t}] $hi [expr {$ty + $t}]
-        if {$::clamp::dry} continue
+        # a rail's track takes no label, so that LVS sees it joined to the rail by metal alone
+        if {$::clamp::dry || $net in {VDD VSS}} continue
         box values $lo [expr {$ty - $t}] $hi [expr {$ty + $t}]
         label $net c metal1
     }

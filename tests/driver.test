@@ -30,15 +30,6 @@ test driver-release-2 {a larger R C with the same fall re-triggers} -body {
         [catch {greenrail::driver::release_check ff_high_passives_cold 60e-9 1.0 401e-9 0.5}]
 } -result {0 1}
 
-# Hand calculation: 2e-4 (V - v) = 1e-4 v gives v = 2V / 3
-test driver-nand-1 {switching point of linear stand-ins} -body {
-    greenrail::driver::nand_switch {apply {v {expr {2e-4 * $v}}}} {apply {v {expr {1e-4 * $v}}}} 1.2
-} -match near -result 0.8
-
-test driver-nand-2 {a stronger pull-up raises the switching point} -body {
-    expr {[greenrail::driver::nand_switch {apply {v {expr {4e-4 * $v}}}} {apply {v {expr {1e-4 * $v}}}} 1.2] > 0.8}
-} -result 1
-
 test driver-series-1 {series current of unequal devices in both orders} -body {
     list [greenrail::driver::series 1.0 3.0] [greenrail::driver::series 3.0 1.0] [greenrail::driver::series 0.0 1.0]
 } -result {0.75 0.75 0.0}

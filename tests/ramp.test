@@ -20,9 +20,10 @@ proc quiet_parts {} {
         inv_p {1e-4 0.4} inv_n {1e-4 0.4} pullup {1e-3 0.4} pulldown {1e-5 0.4} discharge {1e-1 0.6}
 }
 
+# The Schmitt stage's falling threshold taken as half the rail
 proc circuit {} {
     dict create r_detect 1e5 c_detect 5e-13 r_delay 1.4e6 c_delay 1e-12 c_gate 5e-12 c_coupled 2e-12 \
-        c_o1 {2e-15 5e-15} c_a {3e-14 7e-14} c_b {4e-13 3e-14}
+        c_o1 {2e-15 5e-15} c_a {3e-14 7e-14} c_b {4e-13 3e-14} threshold {::apply {{rail} {expr {0.5 * $rail}}}}
 }
 
 test ramp-solve-1 {the root of a falling balance, and the rail or VSS when it lies beyond} -body {
@@ -48,19 +49,29 @@ test ramp-run-1 {a quiet chain leaves d on the rail and the gate low} -body {
         [expr {[dict get $peak current] < 1e-3}]
 } -result {1 1 1}
 
-# A leaky detect_p lifts o1, the switch pulls d down, and the floor refuses it
-test ramp-run-2 {d held just above the floor passes and just below it fails} -body {
+# A leaky detect_p lifts o1, the switch pulls d down, and the Schmitt stage's
+# falling threshold refuses it. The threshold is a share of the rail here, so
+# the share of the deepest dip sets it just above and just below.
+test ramp-run-2 {d held just above the threshold passes and just below it fails} -body {
     set parts [dict replace [quiet_parts] detect_p {1e-4 0.05} detect_n {1e-7 0.3}]
-    set circuit [circuit]
-    set peak [greenrail::ramp::run square $parts $circuit 1.95 1e-6 0.5e-6]
-    lassign [dict get $peak lowest_d] dip rail
-    set share [expr {($rail + $dip) / $rail}]
-    dict set circuit d_floor [expr {$share - 0.01}]
+    set circuit [dict replace [circuit] threshold {::apply {{rail} {return 0.0}}}]
+    set states [dict get [greenrail::ramp::run square $parts $circuit 1.95 1e-6 0.5e-6 1] states]
+    set share [tcl::mathfunc::min {*}[lmap state $states {
+        if {[dict get $state rail] < 0.1} continue
+        expr {[dict get $state d] / [dict get $state rail]}
+    }]]
+    dict set circuit threshold [list ::apply {{share rail} {expr {$share * $rail}}} [expr {$share - 0.01}]]
     set above [catch {greenrail::ramp::run square $parts $circuit 1.95 1e-6 0.5e-6}]
-    dict set circuit d_floor [expr {$share + 0.01}]
+    dict set circuit threshold [list ::apply {{share rail} {expr {$share * $rail}}} [expr {$share + 0.01}]]
     set below [catch {greenrail::ramp::run square $parts $circuit 1.95 1e-6 0.5e-6} message]
-    list [expr {$share < 0.99}] $above $below [string match {ramp: d falls to *} $message]
+    list [expr {$share < 0.99}] $above $below [string match {ramp: d falls to *below the Schmitt stage's falling threshold*} $message]
 } -result {1 0 1 1}
+
+test ramp-run-5 {a threshold that is no voltage fails} -body {
+    catch {greenrail::ramp::run square [quiet_parts] [dict replace [circuit] threshold {::apply {{rail} {return high}}}] \
+        1.95 1e-6 0} message
+    set message
+} -result {ramp: the threshold at a 0.0195 V rail is 'high', not a voltage}
 
 # The pull-down loses to the coupled current early on and wins later, so the
 # current peaks inside the ramp, and the peak is that step's

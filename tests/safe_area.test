@@ -111,7 +111,7 @@ test safe_area-nodes-4 {the bulk net must be in the table too} -body {
 
 test safe_area-nodes-5 {the unpowered peak state} -body {
     greenrail::safe_area::nodes 4.0 2.3
-} -result {VDD 4.0 VSS 0.0 x 0.0 o1 4.0 d 4.0 a 4.0 b 0.0 stack 0.0 gate 2.3}
+} -result {VDD 4.0 VSS 0.0 x 0.0 o1 4.0 d 4.0 hold 0.0 run 0.0 done 4.0 a 4.0 b 0.0 stack 0.0 gate 2.3}
 
 test safe_area-nodes-6 {a garbled peak is refused} -body {
     greenrail::safe_area::nodes 4.0V 2.3
@@ -123,7 +123,7 @@ test safe_area-nodes-7 {every MOS of the clamp has its terminals in the peak sta
         dict set sizes $key [list model $nfet w 1 l 0.15 fingers 1]
     }
     dict size [greenrail::safe_area::oxide_figures $sizes [greenrail::safe_area::nodes 4.0 2.3] [dict create $nfet 4e-9]]
-} -result 12
+} -result 18
 
 test safe_area-discharge-1 {sizes without the discharge device are refused} -body {
     greenrail::safe_area::discharge_figures [dict remove $hand_sizes discharge] $hand_nodes 2.0

@@ -17,6 +17,12 @@ set full [dict create \
     detect_p {model sky130_fd_pr__pfet_01v8 w 2 l 0.18 fingers 1} \
     detect_n {model sky130_fd_pr__nfet_01v8 w 0.42 l 4 fingers 1} \
     switch {model sky130_fd_pr__nfet_01v8 w 4 l 0.15 fingers 1} \
+    trigger_p {model sky130_fd_pr__pfet_01v8 w 3 l 0.18 fingers 1} \
+    trigger_series {model sky130_fd_pr__nfet_01v8 w 1 l 0.15 fingers 1} \
+    trigger_n {model sky130_fd_pr__nfet_01v8 w 1 l 0.5 fingers 1} \
+    trigger_feedback {model sky130_fd_pr__nfet_01v8 w 6 l 0.6 fingers 1} \
+    buffer_p {model sky130_fd_pr__pfet_01v8_lvt w 4.5 l 0.35 fingers 3} \
+    buffer_n {model sky130_fd_pr__nfet_01v8 w 1.5 l 0.15 fingers 1} \
     r_delay {model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 210 segments 6} \
     c_delay {model sky130_fd_pr__cap_mim_m3_1 w 22 l 23} \
     nand_px {model sky130_fd_pr__pfet_01v8 w 2 l 0.18 fingers 1} \
@@ -106,6 +112,13 @@ test schematic-1.4 {a resistor takes its total length and the segment count is n
 test schematic-1.5 {no placeholder is left} -body {
     regexp {<<|>>} [written $full]
 } -result 0
+
+test schematic-1.6 {the trigger and buffer sizes land in their own devices} -body {
+    set text [written $full]
+    set feedback [instance $text M_trigger_feedback]
+    set buffer [instance $text M_buffer_p]
+    list [dict get $feedback W] [dict get $feedback L] [dict get $buffer model] [dict get $buffer mult]
+} -result {6 0.6 pfet_01v8_lvt 3}
 
 test schematic-2.1 {a missing device fails and names it} -body {
     written [dict remove $full discharge]

@@ -13,8 +13,8 @@ set total [expr {[dict get $sizes discharge w] * [dict get $sizes discharge fing
 
 test sizer-keys-1 {every device of the circuit and the straps} -body {
     lsort [dict keys $sizes]
-} -result [lsort {r_detect c_detect detect_p detect_n switch r_delay c_delay nand_px nand_pd nand_nx nand_nd
-    inv_p inv_n pullup pulldown c_couple discharge straps}]
+} -result [lsort {r_detect c_detect detect_p detect_n switch r_delay c_delay trigger_n trigger_series trigger_feedback
+    trigger_p buffer_n buffer_p nand_px nand_pd nand_nx nand_nd inv_p inv_n pullup pulldown c_couple discharge straps}]
 
 test sizer-bins-1 {the device check passes the sizes and refuses one just past a bin, off-rule or without fingers} -body {
     set narrow $sizes
@@ -27,11 +27,11 @@ test sizer-bins-1 {the device check passes the sizes and refuses one just past a
         [catch {greenrail::sizer::check_devices $short}] [catch {greenrail::sizer::check_devices $bare} message] $message
 } -result {0 1 1 1 {sizer: switch has no fingers}}
 
-# Hand sum of the idle current: every device off at idle with x and d high,
-# each read once from the off tables at fast_hot
+# Hand sum of the idle current: every device off at idle with x, d and done
+# high, each read once from the off tables at fast_hot
 test sizer-idle-1 {the idle sum is every device off at idle, summed by hand} -body {
     set sum 0.0
-    foreach key {detect_p switch nand_px nand_pd inv_n pullup discharge} {
+    foreach key {detect_p switch trigger_feedback trigger_p buffer_n nand_px nand_pd inv_n pullup discharge} {
         set device [dict get $sizes $key]
         set sum [expr {$sum + 1e-9 * [dict get $device w] * [dict get $device fingers] * [greenrail::tables::off_current \
             [dict get $device model] [dict get $device w] [dict get $device l] fast_hot 1.95]}]
@@ -39,14 +39,19 @@ test sizer-idle-1 {the idle sum is every device off at idle, summed by hand} -bo
     expr {$sum / [dict get $figures idle sum]}
 } -match near -result 1.0
 
+# The window closes where the shortest on-time at the greatest R_delay C_delay
+# meets the row, so a row 1 % past that is refused and one 1 % short passes
 test sizer-window-1 {a timer window just closed by a longer on-time row is refused, one just open passes} -body {
     set c_gate [dict get $figures gate_capacitance]
-    set timer [dict get $figures timer]
-    set ratio [expr {[dict get $timer greatest] / [dict get $timer least]}]
+    set greatest [dict get $figures timer greatest]
+    set shortest [tcl::mathfunc::min {*}[lmap end [greenrail::sizer::timer_corners] {
+        lassign $end corner temp
+        expr {$greenrail::sizer::on_time_factor * [greenrail::sizer::on_time $sizes $corner $temp $c_gate $greatest]}
+    }]]
     set other $domain
-    dict set other on_time_min_us [expr {$ratio * 1.01}]
+    dict set other on_time_min_us [expr {$shortest * 1e6 * 1.01}]
     set closed [catch {greenrail::sizer::timer_window $other $sizes $total $c_gate} message]
-    dict set other on_time_min_us [expr {$ratio * 0.99}]
+    dict set other on_time_min_us [expr {$shortest * 1e6 * 0.99}]
     set open [greenrail::sizer::timer_window $other $sizes $total $c_gate]
     list $closed [string match {timer:*} $message] [expr {[dict get $open least] < [dict get $open greatest]}]
 } -result {1 1 1}
@@ -117,8 +122,11 @@ proc ontime_sweep {corner process temp v} {
     set deck [read $channel]
     close $channel
     set map [list @LIB@ [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] @PROCESS@ $process \
-        @TEMP@ $temp @V@ $v @HALF@ [expr {$v / 2.0}] @PD_FINGERS@ [dict get $sizes nand_pd fingers] \
-        @PD_W@ [dict get $sizes nand_pd w] @PULLDOWN_FINGERS@ [dict get $sizes pulldown fingers] \
+        @TEMP@ $temp @V@ $v @HALF@ [expr {$v / 2.0}] @PULLDOWN_FINGERS@ [dict get $sizes pulldown fingers] \
+        @TN_W@ [dict get $sizes trigger_n w] @TN_L@ [dict get $sizes trigger_n l] \
+        @TS_W@ [dict get $sizes trigger_series w] @TS_L@ [dict get $sizes trigger_series l] \
+        @TF_W@ [dict get $sizes trigger_feedback w] @TF_L@ [dict get $sizes trigger_feedback l] \
+        @TP_W@ [dict get $sizes trigger_p w] @TP_L@ [dict get $sizes trigger_p l] \
         @DETECT_W@ [dict get $sizes detect_p w] @DETECT_L@ [dict get $sizes detect_p l] \
         @DETECT_FINGERS@ [dict get $sizes detect_p fingers]]
     set channel [open [file join $folder sweep.sp] w]
@@ -146,12 +154,15 @@ proc ontime_by_hand {corner process temp} {
     set c_delay [expr {1e-15 * [greenrail::tables::mim_capacitance sky130_fd_pr__cap_mim_m3_1 22 22 $corner]}]
     set c_couple [expr {1e-15 * [greenrail::tables::mim_capacitance sky130_fd_pr__cap_mim_m3_1 \
         [dict get $sizes c_couple w] [dict get $sizes c_couple l] $corner]}]
-    # nand_pd's gate hangs on d beside C_delay
-    set c_pd [expr {1e-15 * [dict get $sizes nand_pd w] * [dict get $sizes nand_pd fingers] \
-        * [greenrail::tables::gate_capacitance sky130_fd_pr__pfet_01v8 10 $corner cgg 1.0 0.0 0.18]}]
+    # The Schmitt stage's gates hang on d beside C_delay, by hand at 8.3 fF/um2
+    # (3.9 epsilon_0 over the kit's 4.15 nm oxide)
+    set c_gates 0.0
+    foreach key {trigger_n trigger_series trigger_p} {
+        set c_gates [expr {$c_gates + 8.3e-15 * [dict get $sizes $key w] * [dict get $sizes $key l]}]
+    }
     set share [expr {[dict get $sweep share_d] / $v}]
     set detect [expr {$r_detect * $c_detect * log($v / ($v - [dict get $sweep reset_x]))}]
-    set delay [expr {$r_delay * ($c_delay + $c_pd) * log(1.0 / (1.0 - $share))}]
+    set delay [expr {$r_delay * ($c_delay + $c_gates) * log(1.0 / (1.0 - $share))}]
     set c_gate [expr {$total * 1e-15 * [greenrail::tables::gate_capacitance $nfet 10 $corner cgg 1.5 1.5] \
         + $c_couple + [dict get $figures vftlp parts fixed_load]}]
     set fall [expr {$c_gate * $v / 2.0 / [dict get $sweep pulldown_a]}]
@@ -235,7 +246,7 @@ test sizer-order-2 {a wide nand_px trips the NAND first and is refused, a narrow
     set wide [catch {greenrail::sizer::detector_width $other} message]
     dict set other nand_px [greenrail::sizer::mos sky130_fd_pr__pfet_01v8 1 0.18 1]
     list $wide [string match {the detector does not trip*} $message] [greenrail::sizer::detector_width $other]
-} -result {1 1 2}
+} -result {1 1 4}
 
 test sizer-ramp-1 {the ramp check passes just above its figure and refuses just below} -body {
     set figure [dict get $figures ramp current]
@@ -519,39 +530,62 @@ test sizer-drive-log-1 {between two rows the drive is read geometrically, on a r
         [expr {[greenrail::sizer::drive_log $sizes pulldown slow_cold 0.775] / sqrt($low * $high)}]
 } -match near -result {1 1}
 
-test sizer-stages-1 {a falls through half before b rises, and both come later with a longer R C} -body {
+test sizer-stages-1 {a falls before b rises, and both come later with a longer R C} -body {
     set v [dict get $figures release slow_cold v_on]
-    set short [greenrail::sizer::stages $sizes slow_cold $v 1.6 2e-6]
-    set long [greenrail::sizer::stages $sizes slow_cold $v 1.6 2.2e-6]
-    list [expr {[dict get $short a] < [dict get $short b]}] \
+    set short [greenrail::sizer::stages $sizes slow_cold $v 1.5 2e-6]
+    set long [greenrail::sizer::stages $sizes slow_cold $v 1.5 2.2e-6]
+    list [expr {[dict get $short d] < [dict get $short a] && [dict get $short a] < [dict get $short b]}] \
         [expr {[dict get $long a] > [dict get $short a] && [dict get $long b] > [dict get $short b]}]
 } -result {1 1}
 
-test sizer-stages-2 {more charge on C_delay delays a, in either order of the two} -body {
+# d climbs as v - V_p exp(-t / RC), so it reaches the threshold at RC ln(V_p / (v - threshold))
+test sizer-stages-2 {d reaches the Schmitt stage's rising threshold at the hand time, and more charge on C_delay delays it by RC ln of the ratio} -body {
     set v [dict get $figures release slow_cold v_on]
-    set low [dict get [greenrail::sizer::stages $sizes slow_cold $v 1.2 2e-6] a]
-    set high [dict get [greenrail::sizer::stages $sizes slow_cold $v 1.6 2e-6] a]
-    # d climbs as v - V_p exp(-t / RC), so the shift is RC ln(1.6 / 1.2)
-    format %.3f [expr {($high - $low) / (2e-6 * log(1.6 / 1.2))}]
-} -result 1.000
+    set threshold [greenrail::sizer::trigger_point $sizes slow_cold $v]
+    set low [greenrail::sizer::stages $sizes slow_cold $v 1.2 2e-6]
+    set high [greenrail::sizer::stages $sizes slow_cold $v 1.6 2e-6]
+    list [format %.3f [expr {[dict get $low d] / (2e-6 * log(1.2 / ($v - $threshold)))}]] \
+        [format %.3f [expr {([dict get $high a] - [dict get $low a]) / (2e-6 * log(1.6 / 1.2))}]]
+} -result {1.000 1.000}
 
-test sizer-stages-3 {d starting just inside the stage table passes, just past it fails} -body {
+test sizer-stages-3 {d starting just below the threshold passes, starting at or above it fails} -body {
     set v [dict get $figures release slow_cold v_on]
-    set table [greenrail::sizer::stage_table $sizes slow_cold $v]
-    set edge [expr {$v - [dict get $table d_low]}]
-    list [dict exists [greenrail::sizer::stages $sizes slow_cold $v [expr {$edge - 0.01}] 2e-6] b] \
-        [catch {greenrail::sizer::stages $sizes slow_cold $v [expr {$edge + 0.01}] 2e-6}]
+    set threshold [greenrail::sizer::trigger_point $sizes slow_cold $v]
+    list [dict exists [greenrail::sizer::stages $sizes slow_cold $v [expr {$v - $threshold + 0.001}] 2e-6] b] \
+        [catch {greenrail::sizer::stages $sizes slow_cold $v [expr {$v - $threshold - 0.001}] 2e-6} message] \
+        [string match "*already above the Schmitt stage's threshold*" $message]
+} -result {1 1 1}
+
+test sizer-stages-4 {a garbled rail, a zero R C and a rail past the trigger tables fail} -body {
+    list [catch {greenrail::sizer::stages $sizes slow_cold 0.8V 1.6 2e-6}] \
+        [catch {greenrail::sizer::stages $sizes slow_cold 0.8 1.6 0}] \
+        [catch {greenrail::sizer::stages $sizes slow_cold 0.6 1.6 2e-6}]
+} -result {1 1 1}
+
+# The timer end set by the NMOS pair: at 1.95 V and -40 C the rising share
+# barely moves between sf, where the PMOS is slow, and fs, where it is fast
+test sizer-trigger-1 {the rising share on d moves under 0.02 from the sf to the fs corner at -40 C, in either order} -body {
+    set shares [lmap corner {sf_cold_low_passives fs_cold_high_passives} {
+        expr {[greenrail::sizer::trigger_point $sizes $corner 1.95] / 1.95}
+    }]
+    lassign [greenrail::pick::span $shares] low high
+    lassign [greenrail::pick::span [lreverse $shares]] low_2 high_2
+    list [expr {$high - $low < 0.02}] [expr {$low == $low_2 && $high == $high_2}]
 } -result {1 1}
 
-test sizer-stages-4 {a garbled rail fails} -body {
-    catch {greenrail::sizer::stages $sizes slow_cold 0.8V 1.6 2e-6}
-} -result 1
+test sizer-trigger-2 {the trigger point refuses a stage of two fingers, which the tables do not hold} -body {
+    set other $sizes
+    dict set other trigger_n fingers 2
+    catch {greenrail::sizer::trigger_point $other tt} message
+    set message
+} -result {sizer: trigger_n has 2 fingers; the trigger tables hold one}
 
-test sizer-reach-1 {the first index that reaches a value, just below, on and just past the last} -body {
-    set values {0 0 1 2 2 3}
-    list [greenrail::sizer::reach $values 0 1.5] [greenrail::sizer::reach $values 0 2] \
-        [greenrail::sizer::reach $values 3 0.5] [greenrail::sizer::reach $values 0 3.01]
-} -result {3 3 3 {}}
+test sizer-ramp-floor-1 {below the trigger tables the ramp floor is the first row's share, at and above it the table} -body {
+    set first [greenrail::sizer::trigger_point $sizes fast_hot 0.7 fall]
+    list [format %.4f [expr {[greenrail::sizer::ramp_floor $sizes fast_hot 0.5] / (0.5 / 0.7 * $first)}]] \
+        [expr {[greenrail::sizer::ramp_floor $sizes fast_hot 0.7] == $first}] \
+        [expr {[greenrail::sizer::ramp_floor $sizes fast_hot 1.2] == [greenrail::sizer::trigger_point $sizes fast_hot 1.2 fall]}]
+} -result {1.0000 1 1}
 
 test sizer-gate-release-1 {the gate stops where the discharge device carries the settle current} -body {
     set gate [greenrail::sizer::gate_release $sizes slow_cold $total [dict get $figures gate_capacitance]]

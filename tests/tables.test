@@ -288,6 +288,71 @@ set grid_changes [list \
     [list density [list $nfet 10 0.15]] {vgs {0 1 2} vds {0 1 2} current {{0 0 0} {1 2 4} {3 5 9}}} \
     [list off [list $nfet 10 0.15]] {vds {0 1 2} current {5 1 3}}]
 
+# The Schmitt stage's thresholds, against operating points of the same stage.
+# The table comes from a slow transient ramp. Here each branch is started by a
+# nodeset, run on the rail for the rising threshold and at VSS for the falling
+# one, and the branch must hold 10 mV short of the table's threshold and be
+# gone 10 mV past it. A plain DC sweep does not serve, since ngspice leaves the
+# branch wherever a point needs gmin stepping.
+proc trigger_branch {section temp rail width d start} {
+    global nfet pfet pfet_lvt
+    set hold [expr {$start > 0 ? $rail / 2.0 : 0.0}]
+    set values [fresh trigger_$section [list [models $section] ".temp $temp" \
+        "Vrail rail 0 $rail" "Vd d 0 $d" \
+        [instance Xn hold d 0 0 $nfet 2 0.15] [instance Xs run d hold 0 $nfet 2 0.15] \
+        [instance Xf rail run hold 0 $nfet $width 0.15] [instance Xp run d rail rail $pfet 4 0.18] \
+        [instance Xbn done run 0 0 $nfet 1 0.15] [instance Xbp done run rail rail $pfet_lvt 4 0.35] \
+        ".nodeset v(run)=$start v(hold)=$hold" .control op "let run = v(run)" "print run" .endc]]
+    return [expr {[dict get $values run] > $rail / 2.0}]
+}
+
+proc trigger_parts {} {
+    global nfet pfet pfet_lvt
+    dict create trigger_n [list $nfet 2 0.15] trigger_series [list $nfet 2 0.15] trigger_p [list $pfet 4 0.18] \
+        buffer_n [list $nfet 1 0.15] buffer_p [list $pfet_lvt 4 0.35]
+}
+
+test tables-trigger-1 {the branches of the stage at 1.95 V, tt and 27 C, end within 10 mV of the table's thresholds} -body {
+    set rise [greenrail::tables::trigger_threshold [list $nfet 4 0.15] [trigger_parts] tt rise 1.95]
+    set fall [greenrail::tables::trigger_threshold [list $nfet 4 0.15] [trigger_parts] tt fall 1.95]
+    list [trigger_branch tt 27 1.95 4 [expr {$rise - 0.01}] 1.95] [trigger_branch tt 27 1.95 4 [expr {$rise + 0.01}] 1.95] \
+        [trigger_branch tt 27 1.95 4 [expr {$fall + 0.01}] 0] [trigger_branch tt 27 1.95 4 [expr {$fall - 0.01}] 0] \
+        [expr {$rise > $fall + 0.2}]
+} -result {1 0 0 1 1}
+
+test tables-trigger-2 {the rising threshold of a wider feedback device is higher, and it follows the rail} -body {
+    set narrow [greenrail::tables::trigger_threshold [list $nfet 2 0.15] [trigger_parts] slow_cold rise 1.0]
+    set wide [greenrail::tables::trigger_threshold [list $nfet 8 0.15] [trigger_parts] slow_cold rise 1.0]
+    set high [greenrail::tables::trigger_threshold [list $nfet 8 0.15] [trigger_parts] slow_cold rise 1.95]
+    list [expr {$wide > $narrow}] [expr {$high > $wide}]
+} -result {1 1}
+
+test tables-trigger-3 {a rail just past either end of the grid fails, the ends pass} -body {
+    set feedback [list $nfet 4 0.15]
+    list [catch {greenrail::tables::trigger_threshold $feedback [trigger_parts] tt rise 0.699}] \
+        [catch {greenrail::tables::trigger_threshold $feedback [trigger_parts] tt rise 2.001}] \
+        [catch {greenrail::tables::trigger_threshold $feedback [trigger_parts] tt rise 0.7}] \
+        [catch {greenrail::tables::trigger_threshold $feedback [trigger_parts] tt fall 2.0}]
+} -result {1 1 0 0}
+
+test tables-trigger-4 {parts other than the table's, a width it lacks and a garbled direction fail} -body {
+    set other [dict replace [trigger_parts] trigger_p [list $pfet 2 0.18]]
+    list [catch {greenrail::tables::trigger_threshold [list $nfet 4 0.15] $other tt rise 1.0} message] \
+        [string match "*was made with trigger_p*" $message] \
+        [catch {greenrail::tables::trigger_threshold [list $nfet 3 0.15] [trigger_parts] tt rise 1.0}] \
+        [catch {greenrail::tables::trigger_threshold [list $nfet 4 0.15] [trigger_parts] tt up 1.0}]
+} -result {1 1 1 1}
+
+test tables-trigger-5 {a trigger row one value short and trigger parts without trigger_p fail} -body {
+    set entry [dict get [greenrail::tables::table tt] trigger [list $nfet 4 0.15]]
+    dict set entry rise [lrange [dict get $entry rise] 1 end]
+    set short [catch {greenrail::tables::load [synthetic trigger_short [list [list trigger [list $nfet 4 0.15]] $entry]]} one]
+    set parts [dict remove [dict get [greenrail::tables::table tt] trigger_parts] trigger_p]
+    set partless [catch {greenrail::tables::load [synthetic trigger_parts [list trigger_parts $parts]]} two]
+    greenrail::tables::load [file join $root data]
+    list $short [string match "*rise has 26 values for 27 points*" $one] $partless [string match "*no trigger_p*" $two]
+} -result {1 1 1 1}
+
 test tables-interpolate-1 {bilinear: the rows are V_gs and the columns V_ds, in both orders} -body {
     greenrail::tables::load [synthetic interpolate $grid_changes]
     list [greenrail::tables::current_density $nfet 10 tt 1.5 0.5] \

@@ -48,23 +48,6 @@ proc greenrail::driver::release_check {condition rc_detect recovery fall trip} {
     return $lag
 }
 
-# Switching point on d of the NAND with x high: nand_pd (PMOS, gate d) against
-# the series pair nand_nx and nand_nd. Each current is a command prefix taking
-# the gate drive; returns V_sw.
-proc greenrail::driver::nand_switch {pcurrent ncurrent v_dd} {
-    set low 0.0
-    set high $v_dd
-    for {set step 0} {$step < 50} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[{*}$ncurrent $middle] > [{*}$pcurrent [expr {$v_dd - $middle}]]} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
-}
-
 # Series current of two devices, each given at its own gate drive
 proc greenrail::driver::series {first second} {
     if {$first <= 0 || $second <= 0} {

@@ -4,9 +4,11 @@ namespace eval greenrail::idle {
     # Half of the 10 uA below which the powered bench's settle row counts the clamp off
     variable budget 5e-6
 
-    # State of each MOS with VDD up and the clamp idle: x and d high, o1, a and gate low
+    # State of each MOS with VDD up and the clamp idle: x, d and done high,
+    # o1, run, a and gate low
     variable on_at_idle {
-        detect_p 0 detect_n 1 switch 0 nand_px 0 nand_pd 0 nand_nx 1 nand_nd 1
+        detect_p 0 detect_n 1 switch 0 trigger_n 1 trigger_series 1 trigger_feedback 0 trigger_p 0
+        buffer_n 0 buffer_p 1 nand_px 0 nand_pd 0 nand_nx 1 nand_nd 1
         inv_p 1 inv_n 0 pullup 0 pulldown 1 discharge 0
     }
 }

@@ -21,10 +21,10 @@ proc greenrail::predict::at_tt {domain sizes figures} {
 
 # Figures at one corner, with the resistor as ngspice simulates it. The on-time
 # is On-Chip ESD Protection Design: Optimized Clamps, section 5.1.1.2, equation
-# 5.8 with the NAND's switching share on d, and it leaves out the wiring
-# capacitance on d, the time inv_p takes to lift b once a has fallen, and the
-# pull-down's slower current as the gate nears half the rail, all of which
-# lengthen the extracted on-time.
+# 5.8 with the Schmitt stage's rising threshold on d, and it leaves out the
+# wiring capacitance on d, the buffer, the NAND and inv_p once d has crossed,
+# and the pull-down's slower current as the gate nears half the rail, all of
+# which lengthen the extracted on-time.
 proc greenrail::predict::at {domain sizes figures corner} {
     set supply [greenrail::sizer::vdd $corner]
     set discharge [dict get $sizes discharge]
@@ -53,8 +53,8 @@ proc greenrail::predict::at {domain sizes figures corner} {
             [dict get $on fall]] * 1e6}]]
 }
 
-# Parts of the on-time at a corner: detection, the timer with the nand_pd gate
-# on d beside C_delay, and the gate's fall to half the rail
+# Parts of the on-time at a corner: detection, the timer with the Schmitt
+# stage's gates on d beside C_delay, and the gate's fall to half the rail
 proc greenrail::predict::on_time_parts {sizes figures corner} {
     set supply [greenrail::sizer::vdd $corner]
     set discharge [dict get $sizes discharge]
@@ -64,7 +64,7 @@ proc greenrail::predict::on_time_parts {sizes figures corner} {
     set rc_delay [expr {[greenrail::sizer::resistor [dict get $sizes r_delay] $corner ""] \
         * [greenrail::sizer::capacitor [dict get $sizes c_delay] $corner] \
         * [greenrail::sizer::delay_load $sizes $corner]}]
-    set share [expr {[greenrail::sizer::nand_switch_point $sizes $corner] / $supply}]
+    set share [expr {[greenrail::sizer::trigger_point $sizes $corner] / $supply}]
     set log_term [greenrail::timer::log_term ontime $supply $share]
     set c_gate [expr {$total * [greenrail::device::gate [dict get $discharge model] [dict get $discharge w] $corner cgg 1.5 1.5] \
         + [greenrail::sizer::capacitor [dict get $sizes c_couple] $corner] + [dict get $figures vftlp parts fixed_load]}]

@@ -1,4 +1,4 @@
-# Power-up ramp stepped through the detector, switch, NAND and driver
+# Power-up ramp stepped through the detector, switch, Schmitt stage, NAND and driver
 
 namespace eval greenrail::ramp {
     # Time step (s) and bisection passes of each node, 8 uV on a 2 V rail
@@ -45,11 +45,11 @@ proc greenrail::ramp::stage {current pmos nmos rail gate out} {
     return [expr {[{*}$current $pmos [expr {$rail - $gate}] [expr {$rail - $out}]] - [{*}$current $nmos $gate $out]}]
 }
 
-# The same for the NAND of x and d, its stack taken as two conductances in series
-proc greenrail::ramp::nand {current parts rail x d out} {
+# The same for the NAND of x and done, its stack taken as two conductances in series
+proc greenrail::ramp::nand {current parts rail x done out} {
     set up [expr {[{*}$current [dict get $parts nand_px] [expr {$rail - $x}] [expr {$rail - $out}]] \
-        + [{*}$current [dict get $parts nand_pd] [expr {$rail - $d}] [expr {$rail - $out}]]}]
-    set down [series [{*}$current [dict get $parts nand_nx] $x $out] [{*}$current [dict get $parts nand_nd] $d $out]]
+        + [{*}$current [dict get $parts nand_pd] [expr {$rail - $done}] [expr {$rail - $out}]]}]
+    set down [series [{*}$current [dict get $parts nand_nx] $x $out] [{*}$current [dict get $parts nand_nd] $done $out]]
     return [expr {$up - $down}]
 }
 
@@ -70,7 +70,10 @@ proc greenrail::ramp::node {net capacitance old rail rail_step step} {
 # the part's drain current in A; parts names each device by key. circuit holds
 # r_detect, c_detect, r_delay, c_delay, c_gate (whole gate), c_coupled (the
 # part of it tied to VDD), c_o1, c_a and c_b (each a pair of capacitances to
-# VDD and to VSS), and d_floor, the least share of the rail that d may reach.
+# VDD and to VSS), and threshold, a command prefix that takes the rail and
+# returns the Schmitt stage's falling threshold on d. While d stays above it
+# the stage holds done on the rail; a step that takes d below it is refused,
+# since the stage would then flip and hold the clamp on for the whole timer.
 # Every step-th state is kept under states when every is above zero.
 proc greenrail::ramp::run {current parts circuit top rise hold {every 0}} {
     variable step
@@ -78,6 +81,9 @@ proc greenrail::ramp::run {current parts circuit top rise hold {every 0}} {
         if {![string is double -strict $value] || $value < 0 || ($name ne "hold" && $value == 0)} {
             error "ramp: $name '$value' is not a positive number"
         }
+    }
+    if {![dict exists $circuit threshold]} {
+        error "ramp: the circuit has no threshold"
     }
     foreach key {r_detect c_detect r_delay c_delay c_gate c_coupled c_o1 c_a c_b} {
         if {![dict exists $circuit $key]} {
@@ -99,7 +105,7 @@ proc greenrail::ramp::run {current parts circuit top rise hold {every 0}} {
             error "ramp: no part $key"
         }
     }
-    set d_floor [expr {[dict exists $circuit d_floor] ? [dict get $circuit d_floor] : -1.0}]
+    set threshold [dict get $circuit threshold]
     set rc_detect [expr {[dict get $circuit r_detect] * [dict get $circuit c_detect]}]
     set r_delay [dict get $circuit r_delay]
     set c_delay [dict get $circuit c_delay]
@@ -137,7 +143,16 @@ proc greenrail::ramp::run {current parts circuit top rise hold {every 0}} {
             set lowest_d [list [expr {$d - $rail}] $rail $d]
         }
 
-        set a [node [list greenrail::ramp::nand $current $parts $rail $x $d] [dict get $circuit c_a] $a $rail $rail_step $step]
+        set floor [{*}$threshold $rail]
+        if {![string is double -strict $floor]} {
+            error "ramp: the threshold at a $rail V rail is '$floor', not a voltage"
+        }
+        if {$d < $floor} {
+            error [format "ramp: d falls to %.3f V on a %.3f V rail at %.0f ns, below the Schmitt stage's falling threshold %.3f V" \
+                $d $rail [expr {$time * 1e9}] $floor]
+        }
+
+        set a [node [list greenrail::ramp::nand $current $parts $rail $x $rail] [dict get $circuit c_a] $a $rail $rail_step $step]
         set b [node [list greenrail::ramp::stage $current [dict get $parts inv_p] [dict get $parts inv_n] $rail $a] \
             [dict get $circuit c_b] $b $rail $rail_step $step]
         set gate [node [list greenrail::ramp::stage $current [dict get $parts pullup] [dict get $parts pulldown] $rail $b] \
@@ -149,10 +164,6 @@ proc greenrail::ramp::run {current parts circuit top rise hold {every 0}} {
         }
         if {$clamp > [dict get $peak current]} {
             set peak [dict create current $clamp time $time rail $rail x $x o1 $o1 d $d a $a b $b gate $gate]
-        }
-        if {$d < $d_floor * $rail} {
-            error [format "ramp: d falls to %.3f V on a %.3f V rail at %.0f ns, below %.2f of the rail" \
-                $d $rail [expr {$time * 1e9}] $d_floor]
         }
     }
     dict set peak lowest_d $lowest_d

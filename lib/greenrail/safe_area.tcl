@@ -6,10 +6,16 @@ namespace eval greenrail::safe_area {
         detect_p {o1 x VDD}
         detect_n {o1 x VSS}
         switch {d o1 VSS}
+        trigger_n {hold d VSS}
+        trigger_series {run d hold}
+        trigger_feedback {VDD run hold}
+        trigger_p {run d VDD}
+        buffer_n {done run VSS}
+        buffer_p {done run VDD}
         nand_px {a x VDD}
-        nand_pd {a d VDD}
+        nand_pd {a done VDD}
         nand_nx {a x stack}
-        nand_nd {stack d VSS}
+        nand_nd {stack done VSS}
         inv_p {b a VDD}
         inv_n {b a VSS}
         pullup {gate b VDD}
@@ -29,15 +35,17 @@ namespace eval greenrail::safe_area {
 # Node voltages at the peak of an unpowered very fast TLP. x stays at VSS, since
 # R_detect C_detect is tens of ns against a 125 ps edge; taking it at 0 V errs
 # towards more stress on the PMOS gates on x. d rides up with VDD on C_delay,
+# so the Schmitt stage holds run and hold at VSS and buffer_p lifts done.
 # detect_p and nand_px lift o1 and a, inv_n holds b at VSS and nand_nd, its
-# gate on d, holds the stack node there.
+# gate on done, holds the stack node there.
 proc greenrail::safe_area::nodes {peak gate} {
     foreach {label value} [list peak $peak gate $gate] {
         if {![string is double -strict $value] || $value != $value} {
             error "safe_area: $label voltage '$value' is not a number"
         }
     }
-    return [dict create VDD $peak VSS 0.0 x 0.0 o1 $peak d $peak a $peak b 0.0 stack 0.0 gate $gate]
+    return [dict create VDD $peak VSS 0.0 x 0.0 o1 $peak d $peak hold 0.0 run 0.0 done $peak a $peak b 0.0 \
+        stack 0.0 gate $gate]
 }
 
 # Discharge gate at a rail of peak, as the sizer's very fast TLP design holds

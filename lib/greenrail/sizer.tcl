@@ -26,6 +26,15 @@ namespace eval greenrail::sizer {
     # ss and 125 C with the MIM low, in the crossings study of 05:34 UTC.
     variable limit_share 0.9
     variable vftlp_share 0.85
+    # The timer model against the extracted benches at their worst crossings,
+    # with R_delay at 138.5 um: the on-time at sf, 1.95 V, -40 C with low
+    # passives was 1.434 us against the model's 1.135 us, and the powered
+    # release at fs, 1.0 V, -40 C with high passives 5.49 us against 4.85 us.
+    # The model takes the Schmitt stage's flip from its tables and misses the
+    # lag that the wiring on run and done adds, so the window scales each end
+    # by a little less than it was off.
+    variable on_time_factor 1.2
+    variable release_factor 1.1
     # Junction drop that catches d below VSS after a powered pulse, at 27 C, and its slope
     variable junction_v 0.7
     variable junction_slope -2e-3
@@ -63,13 +72,6 @@ namespace eval greenrail::sizer {
     # and the ramp reached 8 mA at ff, 125 C with high passives. At L 0.25 um
     # it leaks far less, and the stepped ramp check judges each width.
     variable detect_widths {2 4 8 12 20 30 40}
-    # The stepped ramp check refuses d below this share of the rail. The
-    # design's 20 um detect_p dips d by 0.20 of the rail at ff, 125 C with
-    # high passives in the model and by 0.25 in ngspice on the schematic, and
-    # the clamp holds. The floor does not catch the 4 um detect_p at L 0.18 um
-    # that fired on the extracted ramp, whose dip the model puts at 0.14
-    # (sizer-ramp-stepped-3, a listed miss).
-    variable ramp_d_floor 0.75
 
     # detect_p is drawn at L 0.25 um. At 0.18 um its leakage with the small
     # V_sg of a power-up ramp held o1 up against detect_n at 0.6 to 0.9 V of
@@ -79,7 +81,9 @@ namespace eval greenrail::sizer {
     # is drawn wider to stay ahead of the NAND's input on x. nand_px stays at
     # 0.18 um: at 0.25 um a step to 1.0 V at -40 C no longer lifted the gate.
     variable detect_length 0.25
-    variable nand_pd_widths {10 20 40}
+    # The timer ends at the Schmitt stage's rising threshold on d, which its
+    # NMOS pair sets. The feedback widths searched; the trigger tables hold each.
+    variable trigger_feedback_widths {2 4 8}
     variable stack_choices {{sky130_fd_pr__nfet_01v8 2} {sky130_fd_pr__nfet_01v8 1}
         {sky130_fd_pr__nfet_01v8 0.5} {sky130_fd_pr__nfet_01v8_lvt 0.5}}
     variable pulldown_lengths {4 2 1 0.5}
@@ -431,7 +435,7 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
     variable b_rise_time
     variable detect_widths
     variable detect_length
-    variable nand_pd_widths
+    variable trigger_feedback_widths
     variable stack_choices
     variable pulldown_lengths
     variable pulldown_counts
@@ -465,9 +469,18 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
         + [dict get $design parts fixed_load]}]
     dict set figures gate_capacitance $c_gate
 
-    # Fixed parts of the detector and the timer switch
+    # Fixed parts of the detector, the timer switch, the Schmitt stage and its buffer
     dict set sizes detect_n [mos $nfet 0.42 4 1]
     dict set sizes switch [mos $nfet 4 0.15 1]
+    dict set sizes trigger_n [mos $nfet 2 0.15 1]
+    dict set sizes trigger_series [mos $nfet 2 0.15 1]
+    dict set sizes trigger_p [mos $pfet 4 0.18 1]
+    dict set sizes buffer_n [mos $nfet 1 0.15 1]
+    dict set sizes buffer_p [mos $pfet_lvt 4 0.35 1]
+    # done starts at VSS on a very fast edge until buffer_p lifts it, so
+    # nand_pd helps nand_px lift a. At 40 um the schematic's very fast TLP
+    # peak at ss, 125 C with the MIM low was 3.61 V, at 4 um 3.76 V.
+    dict set sizes nand_pd [table_pmos 40]
     set c_delay [list model $mim w 22 l 22]
     dict set sizes c_delay $c_delay
     set c_detect [list model $mim w 15 l 15]
@@ -475,8 +488,9 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
     set ramp_slope [expr {[dict get $domain vdd_max] / ([dict get $domain ramp_us] * 1e-6)}]
     set ramp_duration [expr {[dict get $domain ramp_us] * 1e-6}]
 
-    # NAND stack, nand_pd and the pull-down together: of the choices that pass
-    # the detector order, the release check and the ramp, take the widest timer window
+    # NAND stack, the Schmitt stage's feedback and the pull-down together: of
+    # the choices that pass the detector order, the release check and the
+    # ramp, take the widest timer window
     set chosen ""
     set candidates {}
     set refusals {}
@@ -499,8 +513,8 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
             continue
         }
         dict set sizes r_detect [dict get $detect r_detect]
-        foreach width $nand_pd_widths {
-            dict set sizes nand_pd [table_pmos $width]
+        foreach width $trigger_feedback_widths {
+            dict set sizes trigger_feedback [mos $nfet $width 0.15 1]
             foreach length $pulldown_lengths {
                 foreach count $pulldown_counts {
                     dict set sizes pulldown [mos $nfet 0.42 $length $count]
@@ -530,7 +544,7 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
         break
     }
     if {$chosen eq ""} {
-        error "no NAND stack, nand_pd and pull-down pass; last refusals: [join [lrange $refusals end-1 end] {; }]"
+        error "no NAND stack, Schmitt feedback and pull-down pass; last refusals: [join [lrange $refusals end-1 end] {; }]"
     }
     set sizes [dict get $chosen sizes]
     dict set figures trip [dict get $chosen trips]
@@ -545,7 +559,7 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
     dict set sizes r_delay [resistor_for [dict get $window centre] [capacitor $c_delay tt] tt]
     dict set figures timer_ends [timer_ends $domain $sizes $total $c_gate]
     foreach corner $corners {
-        dict set figures switch_share $corner [expr {[nand_switch_point $sizes $corner] / [vdd $corner]}]
+        dict set figures switch_share $corner [expr {[trigger_point $sizes $corner] / [vdd $corner]}]
         dict set figures order $corner [expr {[nand_trip $sizes $corner] - [dict get $figures trip $corner]}]
     }
 
@@ -571,9 +585,8 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
         set v_m [reset_point $sizes $corner $supply]
         set t_on [greenrail::detection::on_time $rc $supply 0.0 $v_m]
         set v_p [greenrail::timer::cap_voltage $supply $t_on $r_switch $c_value]
-        # Equation 5.6 of the same section asks V_p > e (V_DD - V_sw). The NAND
-        # switches near half the rail, so we hold V_p to 1.5 (V_DD - V_sw) and
-        # report whether 5.6 holds.
+        # Equation 5.6 of the same section asks V_p > e (V_DD - V_sw). We hold
+        # V_p to 1.5 (V_DD - V_sw) and report whether 5.6 holds.
         set headroom [expr {$v_p / ($supply * (1.0 - [dict get $figures switch_share $corner]))}]
         if {$headroom <= 1.5} {
             error [format "V_p = %.3f V at %s is only %.2f times V_DD - V_sw, too little for the timer to hold" $v_p $corner $headroom]
@@ -801,20 +814,27 @@ proc greenrail::sizer::stack_current {sizes corner vx vd} {
         [device_drive $sizes nand_nd $corner $vd]]
 }
 
-# Switching point on d of the NAND with x on a rail of the given voltage (the
-# corner's supply by default): nand_pd against the stack, both read at
-# V_gs = V_ds. On a stiff rail this lands near half of it.
-proc greenrail::sizer::nand_switch_point {sizes corner {supply {}}} {
+# Threshold on d of the Schmitt stage on a rail of the given voltage (the
+# corner's supply by default), rising where the timer ends and falling where a
+# dip of d would start it
+proc greenrail::sizer::trigger_point {sizes corner {supply {}} {direction rise}} {
     if {$supply eq ""} {
         set supply [vdd $corner]
     }
-    return [greenrail::driver::nand_switch \
-        [list ::apply {{sizes corner supply vsg} {
-            greenrail::sizer::device_drive $sizes nand_pd $corner $vsg
-        }} $sizes $corner $supply] \
-        [list ::apply {{sizes corner supply vd} {
-            greenrail::sizer::stack_current $sizes $corner $supply $vd
-        }} $sizes $corner $supply] $supply]
+    set parts [dict create]
+    foreach part {trigger_n trigger_series trigger_p buffer_n buffer_p} {
+        set device [dict get $sizes $part]
+        if {[dict get $device fingers] != 1} {
+            error "sizer: $part has [dict get $device fingers] fingers; the trigger tables hold one"
+        }
+        dict set parts $part [list [dict get $device model] [dict get $device w] [dict get $device l]]
+    }
+    set feedback [dict get $sizes trigger_feedback]
+    if {[dict get $feedback fingers] != 1} {
+        error "sizer: trigger_feedback has [dict get $feedback fingers] fingers; the trigger tables hold one"
+    }
+    return [greenrail::tables::trigger_threshold [list [dict get $feedback model] [dict get $feedback w] [dict get $feedback l]] \
+        $parts $corner $direction $supply]
 }
 
 # Trip voltage VDD - v(x) of the detector and of the NAND's input on x, with x
@@ -989,7 +1009,6 @@ proc greenrail::sizer::ramp_at {domain sizes total corner} {
 # the kit's TC or without it, whichever is larger, since a longer lag on x
 # turns the detector on sooner.
 proc greenrail::sizer::ramp_stepped {domain sizes total corner {every 0}} {
-    variable ramp_d_floor
     variable nfet
     variable finger_width
     variable pullup_junction
@@ -1010,10 +1029,23 @@ proc greenrail::sizer::ramp_stepped {domain sizes total corner {every 0}} {
         r_delay [resistor [dict get $sizes r_delay] $corner ""] c_delay [capacitor [dict get $sizes c_delay] $corner] \
         c_gate [expr {$c_couple + $total * $cgg + $pullup * ($pullup_junction + [pullup_overlap $corner 0.0])}] \
         c_coupled [expr {$c_couple + $total * $cgd + $pullup * $pullup_junction}]]
-    dict set circuit d_floor $ramp_d_floor
+    dict set circuit threshold [list greenrail::sizer::ramp_floor $sizes $corner]
     set peak [greenrail::ramp::run [list greenrail::sizer::chain_current $corner] $parts $circuit $top $rise [expr {$rise / 2.0}] $every]
     dict set peak corner $corner
     return $peak
+}
+
+# Falling threshold of the Schmitt stage on a ramping rail. The trigger tables
+# start at a 0.7 V rail, below which the stage stops switching back at the
+# cold corners, so a lower rail takes the first row's share of the rail.
+proc greenrail::sizer::ramp_floor {sizes corner rail} {
+    set feedback [dict get $sizes trigger_feedback]
+    set first [lindex [dict get [greenrail::tables::entry trigger [dict get $feedback model] [dict get $feedback w] \
+        [dict get $feedback l] $corner] v] 0]
+    if {$rail < $first} {
+        return [expr {$rail / $first * [trigger_point $sizes $corner $first fall]}]
+    }
+    return [trigger_point $sizes $corner $rail fall]
 }
 
 # Gate capacitance (F) of a MOS of the sizes with its gate at VSS, where a
@@ -1124,126 +1156,48 @@ proc greenrail::sizer::a_node {sizes corner} {
         + $pullup_junction * ([drawn_width $sizes nand_pd] + [drawn_width $sizes nand_px])}]
 }
 
-# Capacitance on d beside C_delay: the gate of nand_pd, which hangs from VDD as
-# C_delay does. It adds some 7 % to the timer and the schematic showed it.
+# Capacitance on d beside C_delay: the gates of the Schmitt stage's three
+# devices on d. trigger_p hangs from VDD as C_delay does, and we count the NMOS
+# gates the same way, which overstates their share a little once d is up.
 proc greenrail::sizer::delay_load {sizes corner} {
-    return [expr {1.0 + [gate_load $sizes nand_pd $corner] / [capacitor [dict get $sizes c_delay] $corner]}]
+    set gates 0.0
+    foreach key {trigger_n trigger_series trigger_p} {
+        set gates [expr {$gates + [gate_load $sizes $key $corner]}]
+    }
+    return [expr {1.0 + $gates / [capacitor [dict get $sizes c_delay] $corner]}]
 }
 
-# The NAND and the inverter on a rail of v as d climbs, tabulated once for each
-# design: for every d on a 5 mV grid, the integral of the NAND's net pull-down
-# current over (v - d), which is a's lost charge over R_delay C_delay, since d
-# climbs as v - V_p exp(-t / RC); and for every a on the same grid, inv_p's
-# current in excess of inv_n's into b
-proc greenrail::sizer::stage_table {sizes corner v} {
-    variable stage_cache
-    set key [list $corner $v]
-    foreach part {nand_nx nand_nd nand_pd inv_p inv_n} {
-        lappend key [dict get $sizes $part]
-    }
-    if {[info exists stage_cache($key)]} {
-        return $stage_cache($key)
-    }
-    set step 0.005
-    set d_low [expr {-1.0 * $v - 1.0}]
-    set count [expr {int(($v - $d_low) / $step) - 1}]
-    set integral 0.0
-    set charge {}
-    for {set index 0} {$index <= $count} {incr index} {
-        set d [expr {$d_low + $index * $step}]
-        set net [expr {$d <= 0 ? 0.0 : [stack_log $sizes $corner $v $d] - [drive_log $sizes nand_pd $corner [expr {$v - $d}]]}]
-        if {$net > 0} {
-            set integral [expr {$integral + $net * $step / ($v - $d)}]
-        }
-        lappend charge $integral
-    }
-    set lift {}
-    set levels [expr {int($v / $step)}]
-    for {set index 0} {$index <= $levels} {incr index} {
-        set a [expr {$index * $step}]
-        lappend lift [expr {[drive_log $sizes inv_p $corner [expr {$v - $a}]] - [drive_log $sizes inv_n $corner $a]}]
-    }
-    # Highest a at which inv_p outruns inv_n
-    set switch 0.0
-    foreach net $lift {
-        if {$net <= 0} {
-            break
-        }
-        set switch [expr {$switch + $step}]
-    }
-    set table [dict create step $step d_low $d_low charge $charge lift $lift switch [expr {max(0.0, $switch - $step)}]]
-    set stage_cache($key) $table
-    return $table
+# Capacitance on done: the gates of nand_pd and nand_nd and the buffer's drain junctions
+proc greenrail::sizer::done_node {sizes corner} {
+    variable pullup_junction
+    return [expr {[gate_load $sizes nand_pd $corner] + [gate_load $sizes nand_nd $corner] \
+        + $pullup_junction * ([drawn_width $sizes buffer_p] + [drawn_width $sizes buffer_n])}]
 }
 
-# Stack current with both gates read geometrically between rows
-proc greenrail::sizer::stack_log {sizes corner vx vd} {
-    return [greenrail::driver::series [drive_log $sizes nand_nx $corner $vx] [drive_log $sizes nand_nd $corner $vd]]
-}
-
-# Times from the start of d's climb until a falls through half of the rail v
-# and until b has risen through half of it, for R_delay C_delay rc with d
-# starting v_p below the rail. a's fall is not a step: a falls only as fast as
-# the stack, with d rising at the timer's rate, outruns nand_pd, and inv_p
-# lifts b only once a is below the inverter's low switching point.
+# Times from the start of d's climb, for R_delay C_delay rc with d starting v_p
+# below a rail of v: d reaches the Schmitt stage's rising threshold, buffer_p
+# lifts done, the stack pulls a down through half the rail and inv_p lifts b
+# through half of it. Once run falls the stage is regenerative, so each later
+# node is taken as a step at its own drive.
 proc greenrail::sizer::stages {sizes corner v v_p rc} {
-    set table [stage_table $sizes $corner $v]
-    set step [dict get $table step]
-    set d_low [dict get $table d_low]
-    set charge [dict get $table charge]
-    set lift [dict get $table lift]
-    set c_a [a_node $sizes $corner]
-    set c_b [b_load $sizes $corner]
-    set start [expr {int(ceil(($v - $v_p - $d_low) / $step))}]
-    if {$start < 0 || $start >= [llength $charge]} {
-        error [format "sizer: d starting %.3f V below a %.3f V rail is outside the stage table" $v_p $v]
-    }
-    set base [lindex $charge $start]
-    set switch [dict get $table switch]
-    if {$switch <= 0} {
-        error [format "sizer: inv_p never outruns inv_n on a %.3f V rail at %s" $v $corner]
-    }
-
-    # a through half the rail, then down to the inverter's switching point
-    set half [reach $charge $start [expr {$base + $c_a * $v / 2.0 / $rc}]]
-    set trip [reach $charge $start [expr {$base + $c_a * ($v - $switch) / $rc}]]
-    if {$half eq "" || $trip eq ""} {
-        error [format "sizer: a never falls below %.3f V on a %.3f V rail at %s: d reaches the rail first" $switch $v $corner]
-    }
-    set t_a [expr {$rc * log($v_p / ($v - $d_low - $half * $step))}]
-
-    # b lifted by inv_p as a falls on
-    set b_charge 0.0
-    set previous [expr {$rc * log($v_p / ($v - $d_low - $trip * $step))}]
-    for {set index [expr {$trip + 1}]} {$index < [llength $charge]} {incr index} {
-        set d [expr {$d_low + $index * $step}]
-        set t [expr {$rc * log($v_p / ($v - $d))}]
-        set a [expr {max(0.0, $v - $rc / $c_a * ([lindex $charge $index] - $base))}]
-        set net [lindex $lift [expr {min(int($a / $step), [llength $lift] - 1)}]]
-        if {$net > 0} {
-            set b_charge [expr {$b_charge + $net * ($t - $previous)}]
-        }
-        set previous $t
-        if {$b_charge >= $c_b * $v / 2.0} {
-            return [dict create a $t_a b $t a_at_b $a d_at_b $d]
+    foreach {name value} [list v $v v_p $v_p rc $rc] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizer: stages: $name '$value' is not a positive number"
         }
     }
-    error [format "sizer: b never rises on a %.3f V rail at %s: d reaches the rail before inv_p switches" $v $corner]
-}
-
-# First index from start on at which a non-decreasing list reaches a value, or ""
-proc greenrail::sizer::reach {values start target} {
-    set low $start
-    set high [llength $values]
-    while {$low < $high} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $values $middle] >= $target} {
-            set high $middle
-        } else {
-            set low [expr {$middle + 1}]
-        }
+    set threshold [trigger_point $sizes $corner $v]
+    if {$threshold >= $v} {
+        error [format "sizer: the Schmitt stage's threshold %.3f V is not below a %.3f V rail at %s" $threshold $v $corner]
     }
-    return [expr {$low < [llength $values] ? $low : ""}]
+    if {$v_p <= $v - $threshold} {
+        error [format "sizer: d starts %.3f V below a %.3f V rail at %s, already above the Schmitt stage's threshold %.3f V" \
+            $v_p $v $corner $threshold]
+    }
+    set t_d [expr {$rc * log($v_p / ($v - $threshold))}]
+    set t_done [greenrail::driver::fall_time [done_node $sizes $corner] [expr {$v / 2.0}] [device_drive $sizes buffer_p $corner $v]]
+    set t_a [greenrail::driver::fall_time [a_node $sizes $corner] [expr {$v / 2.0}] [stack_current $sizes $corner $v $v]]
+    set a [expr {$t_d + $t_done + $t_a}]
+    return [dict create d $t_d threshold $threshold a $a b [expr {$a + [b_rise $sizes $corner $v]}]]
 }
 
 # Gate fall after b has risen on the sagged rail, down to the gate voltage at
@@ -1310,7 +1264,7 @@ proc greenrail::sizer::rail_at {corner total gate density} {
     return [expr {($low + $high) / 2.0}]
 }
 
-# On-time at a short end for R_delay C_delay of rc at tt: detection, then d
+# On-time at a corner for R_delay C_delay of rc at tt: detection, then d
 # climbing from VSS on a stiff rail until b has risen, then the gate's fall to
 # half the rail through the pull-down
 proc greenrail::sizer::on_time {sizes corner temp c_gate rc} {
@@ -1328,28 +1282,25 @@ proc greenrail::sizer::on_time {sizes corner temp c_gate rc} {
     return [expr {$fixed + [dict get $timer b]}]
 }
 
-# Short ends of the timer: ontime on a stiff rail at fast_hot and fast_cold,
-# each with the kit's TC and without it. Returns a list of {corner temp command}.
-proc greenrail::sizer::short_ends {sizes c_gate} {
+# Ends of the timer: every table corner, each with the kit's TC and without it
+# (as ngspice simulates the kit). Returns a list of {corner temp} pairs.
+proc greenrail::sizer::timer_corners {} {
     set ends {}
-    foreach corner {fast_hot fast_cold} {
+    foreach corner [greenrail::tables::corners] {
         foreach temp [list [temp $corner] ""] {
-            lappend ends [list $corner $temp [list greenrail::sizer::on_time $sizes $corner $temp $c_gate]]
+            lappend ends [list $corner $temp]
         }
     }
     return $ends
 }
 
-# Release after a powered pulse at slow_cold for R_delay C_delay of rc at tt,
+# Release after a powered pulse at a corner for R_delay C_delay of rc at tt,
 # with the kit's TC at temp when given: d climbs from one junction drop below
-# VSS (or from the TLP plateau, if that is less) until the NAND and inv_p have
-# switched, then the gate falls until the discharge device carries the settle
-# current. The extracted netlist charged C_delay to 1.44 V of the 1.63 V bound
-# at slow_cold, the schematic to 1.12 V, so we take the bound.
-proc greenrail::sizer::release_time {domain sizes total c_gate rc temp} {
-    variable nfet
-    variable finger_width
-    set corner slow_cold
+# VSS (or from the TLP plateau, if that is less) until the Schmitt stage, the
+# NAND and inv_p have switched, then the gate falls until the discharge device
+# carries the settle current. The extracted netlist charged C_delay to 1.44 V
+# of the 1.63 V bound at slow_cold, the schematic to 1.12 V, so we take the bound.
+proc greenrail::sizer::release_time {domain sizes total c_gate rc corner temp} {
     set v_on [sagged_rail $corner $total]
     set plateau [greenrail::discharge::clamp_voltage [dict get $domain tlp_a] $total \
         [list greenrail::sizer::nfet_density $corner] 0.0]
@@ -1360,7 +1311,7 @@ proc greenrail::sizer::release_time {domain sizes total c_gate rc temp} {
     set t_a [dict get $timer a]
     set t_b [expr {[dict get $timer b] - $t_a}]
     return [dict create total [expr {[dict get $timer b] + [dict get $gate fall]}] a $t_a b $t_b \
-        fall [dict get $gate fall] v_on $v_on v_p $v_p v_off [dict get $gate v_off]]
+        fall [dict get $gate fall] v_on $v_on v_p $v_p v_off [dict get $gate v_off] threshold [dict get $timer threshold]]
 }
 
 # C_delay at 22 um a side and R_delay as a probe for the spread of R C
@@ -1373,35 +1324,43 @@ proc greenrail::sizer::delay_spread {corner temp} {
     return [expr {[resistor $probe_r $corner $temp] * [capacitor $probe_c $corner] / $tt_value}]
 }
 
-# Window of R_delay C_delay at tt: the on-time at both short ends and the
-# release at slow_cold, each with the kit's TC and without it as ngspice
-# simulates the kit
+# Longest release over every timer corner for rc
+proc greenrail::sizer::longest_release {domain sizes total c_gate rc} {
+    set rows [lmap end [timer_corners] {
+        lassign $end corner temp
+        dict create corner $corner temp $temp total [dict get [release_time $domain $sizes $total $c_gate $rc $corner $temp] total]
+    }]
+    return [dict get [greenrail::pick::greatest $rows total] total]
+}
+
+# Window of R_delay C_delay at tt: the on-time and the release at every timer corner
 proc greenrail::sizer::timer_window {domain sizes total c_gate} {
-    set shorts [lmap end [short_ends $sizes $c_gate] {lindex $end 2}]
-    set release [list ::apply {{domain sizes total c_gate rc} {
-        set with_tc [greenrail::sizer::release_time $domain $sizes $total $c_gate $rc [greenrail::sizer::temp slow_cold]]
-        set without [greenrail::sizer::release_time $domain $sizes $total $c_gate $rc ""]
-        expr {max([dict get $with_tc total], [dict get $without total])}
-    }} $domain $sizes $total $c_gate]
+    variable on_time_factor
+    variable release_factor
+    set shorts [lmap end [timer_corners] {
+        lassign $end corner temp
+        list ::apply {{factor sizes corner temp c_gate rc} {
+            expr {$factor * [greenrail::sizer::on_time $sizes $corner $temp $c_gate $rc]}
+        }} $on_time_factor $sizes $corner $temp $c_gate
+    }]
+    set release [list ::apply {{factor domain sizes total c_gate rc} {
+        expr {$factor * [greenrail::sizer::longest_release $domain $sizes $total $c_gate $rc]}
+    }} $release_factor $domain $sizes $total $c_gate]
     lassign [greenrail::timer::window [expr {[dict get $domain on_time_min_us] * 1e-6}] \
         [expr {[dict get $domain settle_max_us] * 1e-6}] $shorts $release] least greatest centre
     return [dict create least $least greatest $greatest centre $centre]
 }
 
-# On-time at both short ends and release at slow_cold of the chosen R_delay
-# C_delay, with the kit's TC and without it (as ngspice simulates the kit)
+# On-time and release of the chosen R_delay C_delay at every timer corner, as
+# rows of corner, temp (empty as ngspice simulates the kit), on_time and release
 proc greenrail::sizer::timer_ends {domain sizes total c_gate} {
     set rc_tt [expr {[resistor [dict get $sizes r_delay] tt ""] * [capacitor [dict get $sizes c_delay] tt]}]
-    set ends [dict create]
-    foreach end [short_ends $sizes $c_gate] {
-        lassign $end corner temp command
-        set label [expr {$temp eq "" ? "as_simulated" : "with_tc"}]
-        dict set ends $label on_time_$corner [{*}$command $rc_tt]
+    set rows {}
+    foreach end [timer_corners] {
+        lassign $end corner temp
+        set release [release_time $domain $sizes $total $c_gate $rc_tt $corner $temp]
+        lappend rows [dict create corner $corner temp $temp on_time [on_time $sizes $corner $temp $c_gate $rc_tt] \
+            release [dict get $release total] release_parts $release]
     }
-    foreach {label temp} [list with_tc [temp slow_cold] as_simulated ""] {
-        set release [release_time $domain $sizes $total $c_gate $rc_tt $temp]
-        dict set ends $label release_slow_cold [dict get $release total]
-        dict set ends $label release_parts $release
-    }
-    return $ends
+    return $rows
 }

@@ -2,12 +2,12 @@
 
 namespace eval greenrail::tables {
     variable generator data/make_tables.tcl
-    variable format 2
+    variable format 3
     variable loaded [dict create]
 
     # Fields every table file carries
     variable header_keys {format corner process vdd temp res cap kit simulator instances units}
-    variable table_keys {density drive off gate chain resistor capacitor}
+    variable table_keys {density drive off gate chain trigger trigger_parts resistor capacitor}
 }
 
 # Loading
@@ -81,6 +81,7 @@ proc greenrail::tables::read_file {path} {
         check_grid1 $path off [dict get $body off] vds
         check_grid2 $path gate [dict get $body gate] vgs vds cgg cgd
         check_grid2 $path chain [dict get $body chain] vgs vds current
+        check_trigger $path [dict get $body trigger] [dict get $body trigger_parts]
         check_passives $path $body
     } message]} {
         if {[string match "tables: *" $message]} {
@@ -149,6 +150,27 @@ proc greenrail::tables::check_grid2 {path table entries rows columns args} {
                 }
             }
         }
+    }
+}
+
+proc greenrail::tables::check_trigger {path entries parts} {
+    dict for {key entry} $entries {
+        check_key $path trigger $key
+        set where "trigger [join $key]"
+        check_axis $path "$where v" [dict get $entry v]
+        foreach field {rise fall} {
+            set values [dict get $entry $field]
+            check_numbers $path "$where $field" $values
+            if {[llength $values] != [llength [dict get $entry v]]} {
+                error "tables: '$path': $where $field has [llength $values] values for [llength [dict get $entry v]] points"
+            }
+        }
+    }
+    foreach part {trigger_n trigger_series trigger_p buffer_n buffer_p} {
+        if {![dict exists $parts $part]} {
+            error "tables: '$path': trigger_parts has no $part"
+        }
+        check_key $path trigger_parts [dict get $parts $part]
     }
 }
 
@@ -251,8 +273,8 @@ proc greenrail::tables::corner {corner} {
 
 # Sizes that a table holds, as {model w l}
 proc greenrail::tables::sizes {name corner} {
-    if {$name ni {density drive off gate chain}} {
-        error "tables: no sized table '$name' (have density, drive, off, gate, chain)"
+    if {$name ni {density drive off gate chain trigger}} {
+        error "tables: no sized table '$name' (have density, drive, off, gate, chain, trigger)"
     }
     return [dict keys [dict get [table $corner] $name]]
 }
@@ -290,6 +312,28 @@ proc greenrail::tables::log_rows {entry vgs vds where} {
 # between V_gs rows as in current_density_log; PMOS in magnitudes
 proc greenrail::tables::chain_current {model width length corner vgs vds} {
     return [log_rows [entry chain $model $width $length $corner] $vgs $vds "chain $model w $width l $length at $corner"]
+}
+
+# Threshold on d (V) of the Schmitt stage with a given feedback device on a rail
+# of v, rising or falling. The stage's other devices must be those the table
+# was made with.
+proc greenrail::tables::trigger_threshold {feedback parts corner direction v} {
+    if {$direction ni {rise fall}} {
+        error "tables: trigger direction '$direction' is not rise or fall"
+    }
+    set table [table $corner]
+    dict for {part device} $parts {
+        set have [dict get $table trigger_parts]
+        if {![dict exists $have $part]} {
+            error "tables: the trigger table at $corner has no part '$part'"
+        }
+        lassign $device model width length
+        if {[list $model [format %g $width] [format %g $length]] ne [dict get $have $part]} {
+            error "tables: the trigger table at $corner was made with $part [dict get $have $part], not $model w $width l $length"
+        }
+    }
+    set entry [entry trigger {*}$feedback $corner]
+    return [linear [dict get $entry v] [dict get $entry $direction] $v "rail of trigger [join $feedback] at $corner"]
 }
 
 # Current per um at |V_gs| = |V_ds| = voltage, by default the corner's VDD, in mA/um

@@ -1,14 +1,15 @@
-* NAND and detector of clamp_lv swept alone, for the on-time hand check
+* Schmitt stage and detector of clamp_lv swept alone, for the on-time hand check
 .lib @LIB@ @PROCESS@
 .temp @TEMP@
 
-* NAND with x on the rail and d swept
+* Schmitt stage with d swept up from VSS, so run starts high and the sweep
+* follows the upper branch to its fold
 Vdd vdd 0 @V@
 Vd d 0 0
-Vx x 0 @V@
-Xnand_pd a d vdd vdd sky130_fd_pr__pfet_01v8 w=@PD_W@ l=0.18 m=@PD_FINGERS@
-Xnand_nx a x stack 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
-Xnand_nd stack d 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5
+Xtrigger_n hold d 0 0 sky130_fd_pr__nfet_01v8 w=@TN_W@ l=@TN_L@
+Xtrigger_series run d hold 0 sky130_fd_pr__nfet_01v8 w=@TS_W@ l=@TS_L@
+Xtrigger_feedback vdd run hold 0 sky130_fd_pr__nfet_01v8 w=@TF_W@ l=@TF_L@
+Xtrigger_p run d vdd vdd sky130_fd_pr__pfet_01v8 w=@TP_W@ l=@TP_L@
 
 * Detector with x swept
 Vdetect xd 0 0
@@ -23,7 +24,7 @@ Xpulldown gate b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=@PULLDOWN_FINGERS@
 .control
 option threads=1
 dc Vd 0 @V@ 0.0005
-meas dc share_d when v(a)=@HALF@ fall=1
+meas dc share_d when v(run)=@HALF@ fall=1
 dc Vdetect 0 @V@ 0.0005
 meas dc reset_x when v(o1)=@HALF@ fall=1
 op
