@@ -585,8 +585,8 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
         set v_m [reset_point $sizes $corner $supply]
         set t_on [greenrail::detection::on_time $rc $supply 0.0 $v_m]
         set v_p [greenrail::timer::cap_voltage $supply $t_on $r_switch $c_value]
-        # Equation 5.6 of the same section asks V_p > e (V_DD - V_sw). We hold
-        # V_p to 1.5 (V_DD - V_sw) and report whether 5.6 holds.
+        # The same section asks V_p above e times V_DD - V_sw. We hold V_p to
+        # 1.5 times that and report whether the section's bound holds.
         set headroom [expr {$v_p / ($supply * (1.0 - [dict get $figures switch_share $corner]))}]
         if {$headroom <= 1.5} {
             error [format "V_p = %.3f V at %s is only %.2f times V_DD - V_sw, too little for the timer to hold" $v_p $corner $headroom]
