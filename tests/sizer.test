@@ -228,25 +228,69 @@ test sizer-pmos-2 {a garbled or zero width is refused} -body {
     list [catch {greenrail::sizer::table_pmos 4x}] [catch {greenrail::sizer::table_pmos 0}]
 } -result {1 1}
 
+set trip_ceiling [expr {$greenrail::sizer::trip_share * ([dict get $domain tlp_limit_v] - [dict get $domain vdd_max])}]
+set vdd_min [dict get $domain vdd_min]
+
 test sizer-order-1 {a margin just under the least lead keeps detect_p, one just over asks a wider one or fails} -body {
     lassign [greenrail::pick::span [dict values [dict get $figures order]]] least
     set chosen [expr {[dict get $sizes detect_p w] * [dict get $sizes detect_p fingers]}]
     set margin $greenrail::sizer::order_margin
     set greenrail::sizer::order_margin [expr {$least - 0.001}]
-    set under [greenrail::sizer::detector_width $sizes]
+    set under [greenrail::sizer::detector_width $sizes $trip_ceiling $vdd_min]
     set greenrail::sizer::order_margin [expr {$least + 0.001}]
-    set over [expr {[catch {greenrail::sizer::detector_width $sizes} wider] || $wider > $chosen}]
+    set over [expr {[catch {greenrail::sizer::detector_width $sizes $trip_ceiling $vdd_min} wider] || $wider > $chosen}]
     set greenrail::sizer::order_margin $margin
     list [expr {$under == $chosen}] $over
 } -result {1 1}
 
+# On the narrow, long stack the NAND's input on x is at its most sensitive
 test sizer-order-2 {a wide nand_px trips the NAND first and is refused, a narrow one is not} -body {
     set other $sizes
+    dict set other nand_nx [greenrail::sizer::mos sky130_fd_pr__nfet_01v8 0.42 2 1]
+    dict set other nand_nd [greenrail::sizer::mos sky130_fd_pr__nfet_01v8 0.42 0.5 1]
     dict set other nand_px [greenrail::sizer::mos sky130_fd_pr__pfet_01v8 10 0.18 4]
-    set wide [catch {greenrail::sizer::detector_width $other} message]
+    set wide [catch {greenrail::sizer::detector_width $other $trip_ceiling $vdd_min} message]
     dict set other nand_px [greenrail::sizer::mos sky130_fd_pr__pfet_01v8 1 0.18 1]
-    list $wide [string match {the detector does not trip*} $message] [greenrail::sizer::detector_width $other]
-} -result {1 1 4}
+    set chosen [expr {[dict get $sizes detect_p w] * [dict get $sizes detect_p fingers]}]
+    list $wide [string match {the detector does not trip*} $message] \
+        [expr {[greenrail::sizer::detector_width $other $trip_ceiling $vdd_min] <= $chosen}]
+} -result {1 1 1}
+
+# The detector's trip ceiling: the chosen detect_p trips at most at the
+# ceiling, so one just over its greatest trip keeps it and one just under
+# asks a wider detect_p, whose trip is lower, or fails
+test sizer-trip-1 {a ceiling just over the greatest trip keeps detect_p, one just under asks a wider one} -body {
+    lassign [greenrail::pick::span [dict values [dict get $figures trip]]] least greatest
+    set chosen [expr {[dict get $sizes detect_p w] * [dict get $sizes detect_p fingers]}]
+    set same [greenrail::sizer::detector_width $sizes [expr {$greatest + 0.001}] $vdd_min]
+    set wider [expr {[catch {greenrail::sizer::detector_width $sizes [expr {$greatest - 0.001}] $vdd_min} width message] \
+        ? [string match {the detector trips at *} $message] : $width > $chosen}]
+    list [expr {$same == $chosen}] $wider [expr {$greatest <= $trip_ceiling}]
+} -result {1 1 1}
+
+test sizer-trip-2 {a garbled, zero or missing trip ceiling or bottom supply fails} -body {
+    list [catch {greenrail::sizer::detector_width $sizes 1.0x $vdd_min}] [catch {greenrail::sizer::detector_width $sizes 0 $vdd_min}] \
+        [catch {greenrail::sizer::detector_width $sizes $trip_ceiling}] [catch {greenrail::sizer::detector_width $sizes $trip_ceiling 1,0}] \
+        [catch {greenrail::sizer::detector_width $sizes $trip_ceiling 0}]
+} -result {1 1 1 1 1}
+
+# On the bottom supply the chosen detect_p trips within its share of vdd_min,
+# so a share just over its trip there keeps it and one just under asks wider
+test sizer-trip-3 {a bottom share just over the trip on vdd_min keeps detect_p, one just under asks a wider one} -body {
+    set bottom [tcl::mathfunc::max {*}[lmap corner [dict keys [dict get $figures trip]] {
+        if {[greenrail::sizer::vdd $corner] > $vdd_min} continue
+        dict get $figures trip $corner
+    }]]
+    set chosen [expr {[dict get $sizes detect_p w] * [dict get $sizes detect_p fingers]}]
+    set share $greenrail::sizer::bottom_trip_share
+    set greenrail::sizer::bottom_trip_share [expr {$bottom / $vdd_min + 0.001}]
+    set same [greenrail::sizer::detector_width $sizes $trip_ceiling $vdd_min]
+    set greenrail::sizer::bottom_trip_share [expr {$bottom / $vdd_min - 0.001}]
+    set wider [expr {[catch {greenrail::sizer::detector_width $sizes $trip_ceiling $vdd_min} width message] \
+        ? [string match {*on the bottom supply*} $message] : $width > $chosen}]
+    set greenrail::sizer::bottom_trip_share $share
+    list [expr {$same <= $chosen}] $wider [expr {$bottom <= $share * $vdd_min}]
+} -result {1 1 1}
 
 test sizer-ramp-1 {the ramp check passes just above its figure and refuses just below} -body {
     set figure [dict get $figures ramp current]
@@ -300,11 +344,17 @@ test sizer-ramp-3 {ramp current at slow_hot within 5 % of a hand calculation} -b
     expr {abs($current / [dict get $figures ramp current] - 1.0) < 0.05}
 } -result 1
 
-test sizer-ramp-4 {a ramp row just under the chosen design's figure asks more discharge fingers} -body {
+# The pull-down holds the gate lower, and more discharge fingers carry less
+# each, so either answers a tighter ramp row
+test sizer-ramp-4 {a ramp row just under the chosen design's figure asks more discharge fingers or pull-down} -body {
     set other $domain
     dict set other ramp_limit_ma [expr {[dict get $figures ramp current] * 1e3 * 0.95}]
     set tight [greenrail::sizer::run $other]
-    list [expr {[dict get $tight sizes discharge fingers] > [dict get $sizes discharge fingers]}] \
+    set strength [list ::apply {{device} {
+        expr {[dict get $device w] * [dict get $device fingers] / [dict get $device l]}
+    }}]
+    list [expr {[dict get $tight sizes discharge fingers] > [dict get $sizes discharge fingers] \
+            || [{*}$strength [dict get $tight sizes pulldown]] > [{*}$strength [dict get $sizes pulldown]]}] \
         [expr {[dict get $tight figures ramp current] <= [dict get $other ramp_limit_ma] * 1e-3}]
 } -result {1 1}
 
@@ -321,7 +371,8 @@ test sizer-ramp-stepped-1 {stepped ramp within 20 % of ngspice at fast_hot_high_
         @R_DETECT@ [dict get $sizes r_detect l] @R_DELAY@ [dict get $sizes r_delay l] @C_DETECT@ [dict get $sizes c_detect w] \
         @C_DELAY@ [dict get $sizes c_delay w] @C_COUPLE@ [dict get $sizes c_couple w] \
         @NAND_NX_MODEL@ [dict get $sizes nand_nx model] @NAND_ND_MODEL@ [dict get $sizes nand_nd model]]
-    foreach key {detect_p detect_n switch nand_px nand_pd nand_nx nand_nd inv_p inv_n pullup pulldown discharge} {
+    foreach key {detect_p detect_n switch trigger_p trigger_series trigger_n trigger_feedback buffer_p buffer_n
+        nand_px nand_pd nand_nx nand_nd inv_p inv_n pullup pulldown discharge} {
         set name [string toupper $key]
         lappend map @${name}_W@ [dict get $sizes $key w] @${name}_L@ [dict get $sizes $key l] @${name}_M@ [dict get $sizes $key fingers]
     }
@@ -335,6 +386,17 @@ test sizer-ramp-stepped-1 {stepped ramp within 20 % of ngspice at fast_hot_high_
     set model [dict get [greenrail::sizer::ramp_stepped $domain $sizes $total fast_hot_high_passives] current]
     expr {abs($model * 1e3 / $simulated - 1.0) < 0.2}
 } -result 1
+
+# The stepped check holds the ramp to ramp_share of the row
+test sizer-ramp-stepped-4 {a ramp row that puts the share just over the stepped figure passes, just under refuses} -body {
+    set figure [dict get $figures ramp_stepped current]
+    set other $domain
+    dict set other ramp_limit_ma [expr {$figure * 1e3 / $greenrail::sizer::ramp_share * 1.01}]
+    set pass [dict get [greenrail::sizer::ramp_stepped_check $other $sizes $total] current]
+    dict set other ramp_limit_ma [expr {$figure * 1e3 / $greenrail::sizer::ramp_share * 0.99}]
+    list [expr {$pass == $figure}] [catch {greenrail::sizer::ramp_stepped_check $other $sizes $total} message] \
+        [string match {the stepped ramp reaches *} $message]
+} -result {1 1 1}
 
 # detect_p back at L 0.18 um lets o1 up at low rail in the stepped model, and
 # the floor on d refuses it where the extracted clamp once fired
@@ -406,8 +468,8 @@ test sizer-step-2 {very fast TLP designs come cheapest first} -body {
 
 test sizer-release-time-1 {the release grows with R_delay C_delay} -body {
     set c_gate [dict get $figures gate_capacitance]
-    set short [dict get [greenrail::sizer::release_time $domain $sizes $total $c_gate 1e-6 ""] total]
-    set long [dict get [greenrail::sizer::release_time $domain $sizes $total $c_gate 2e-6 ""] total]
+    set short [dict get [greenrail::sizer::release_time $domain $sizes $total $c_gate 1e-6 slow_cold ""] total]
+    set long [dict get [greenrail::sizer::release_time $domain $sizes $total $c_gate 2e-6 slow_cold ""] total]
     expr {$long > $short}
 } -result 1
 
@@ -618,9 +680,8 @@ test sizer-on-time-1 {the on-time grows with R C at both short ends} -body {
 
 test sizer-window-2 {the chosen R C gives both ends about the same ratio of margin} -body {
     set ends [dict get $figures timer_ends]
-    set on [expr {min([dict get $ends as_simulated on_time_fast_cold], [dict get $ends as_simulated on_time_fast_hot],
-        [dict get $ends with_tc on_time_fast_cold], [dict get $ends with_tc on_time_fast_hot])}]
-    set release [expr {max([dict get $ends as_simulated release_slow_cold], [dict get $ends with_tc release_slow_cold])}]
+    set on [expr {$greenrail::sizer::on_time_factor * [tcl::mathfunc::min {*}[lmap row $ends {dict get $row on_time}]]}]
+    set release [expr {$greenrail::sizer::release_factor * [tcl::mathfunc::max {*}[lmap row $ends {dict get $row release}]]}]
     expr {abs(log($on / 1e-6) - log(5e-6 / $release)) < 0.01}
 } -result 1
 

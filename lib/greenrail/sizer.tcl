@@ -25,6 +25,11 @@ namespace eval greenrail::sizer {
     # takes less, since the extracted peak ran 0.43 V above the sizer's own at
     # ss and 125 C with the MIM low, in the crossings study of 05:34 UTC.
     variable limit_share 0.9
+    # The stepped ramp is held to this share of the ramp row. With a 0.42 um
+    # NAND stack the extracted ramp at ff, 125 C with high passives was 1.32
+    # times the stepped model's, and its worst of 30 mismatch samples 1.51
+    # times the nominal.
+    variable ramp_share 0.45
     variable vftlp_share 0.85
     # The timer model against the extracted benches at their worst crossings,
     # with R_delay at 138.5 um: the on-time at sf, 1.95 V, -40 C with low
@@ -66,6 +71,20 @@ namespace eval greenrail::sizer {
     # leakage dipped d further on the ramp. 20 um leads by 0.020 V there, and
     # in the schematic its powered bench settled at 1.95 V as before.
     variable order_margin 0.015
+    # A powered clamp must turn on before a step on top of vdd_max takes the
+    # rail past the TLP row's limit, and the detector trips there at most at
+    # this share of that step. The extracted trip at fast_cold ran 1.14 times
+    # the sizer's, with 30 mismatch samples within 0.02 V of each other.
+    variable trip_share 0.8
+    # At the corners on vdd_min the detector's trip on top of the rail is held
+    # to this share of vdd_min, so that a fast step from 0 V to vdd_min lifts
+    # o1 far enough for the switch to empty C_delay. On the extracted netlist
+    # at slow_cold, detect_p of 30 um (trip 0.948 V) fired and held the gate
+    # for 3.19 us, while 20 um (0.968 V) and 12 um (0.988 V) never lifted it.
+    # 40 um would leave more room, but its leakage takes d below the Schmitt
+    # stage's falling threshold on the stepped ramp at ff and fs, 125 C with
+    # high passives.
+    variable bottom_trip_share 0.95
 
     # Choices searched for the logic devices. At L 0.18 um detect_p stopped at
     # 4 um, since at 10 um the detector took the ramp's edge term for an event
@@ -84,8 +103,15 @@ namespace eval greenrail::sizer {
     # The timer ends at the Schmitt stage's rising threshold on d, which its
     # NMOS pair sets. The feedback widths searched; the trigger tables hold each.
     variable trigger_feedback_widths {2 4 8}
-    variable stack_choices {{sky130_fd_pr__nfet_01v8 2} {sky130_fd_pr__nfet_01v8 1}
-        {sky130_fd_pr__nfet_01v8 0.5} {sky130_fd_pr__nfet_01v8_lvt 0.5}}
+    # NAND stack choices, model, width and nand_nx length; nand_nd takes the
+    # same width at L 0.5 um. On a power-up ramp x lags the rail by some
+    # 0.17 V, so below a 0.9 V rail a narrow stack left a at half the rail,
+    # inv_n held b down and the pull-up lifted the gate to 0.44 V. At 0.42 um
+    # one mismatch sample of the extracted netlist drew 1.70 mA at ff, 125 C
+    # with high passives, at 2 um 0.32 mA.
+    variable stack_choices {{sky130_fd_pr__nfet_01v8 0.42 2} {sky130_fd_pr__nfet_01v8 0.42 1}
+        {sky130_fd_pr__nfet_01v8 0.42 0.5} {sky130_fd_pr__nfet_01v8_lvt 0.42 0.5}
+        {sky130_fd_pr__nfet_01v8 1 0.5} {sky130_fd_pr__nfet_01v8 2 0.5}}
     variable pulldown_lengths {4 2 1 0.5}
     variable pulldown_counts {1 2 3 4 6}
 
@@ -98,6 +124,8 @@ namespace eval greenrail::sizer {
     variable chain_cache
     variable gate_cache
     variable end_cache
+    variable reset_cache
+    variable release_cache
 }
 
 proc greenrail::sizer::root {} {
@@ -437,6 +465,7 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
     variable detect_length
     variable trigger_feedback_widths
     variable stack_choices
+    variable trip_share
     variable pulldown_lengths
     variable pulldown_counts
 
@@ -487,6 +516,7 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
     dict set sizes c_detect $c_detect
     set ramp_slope [expr {[dict get $domain vdd_max] / ([dict get $domain ramp_us] * 1e-6)}]
     set ramp_duration [expr {[dict get $domain ramp_us] * 1e-6}]
+    set trip_ceiling [expr {$trip_share * ([dict get $domain tlp_limit_v] - [dict get $domain vdd_max])}]
 
     # NAND stack, the Schmitt stage's feedback and the pull-down together: of
     # the choices that pass the detector order, the release check and the
@@ -495,10 +525,10 @@ proc greenrail::sizer::size_driver {domain sizes figures design straps hbm} {
     set candidates {}
     set refusals {}
     foreach stack $stack_choices {
-        lassign $stack stack_model stack_length
-        dict set sizes nand_nx [mos $stack_model 0.42 $stack_length 1]
-        dict set sizes nand_nd [mos $stack_model 0.42 0.5 1]
-        if {[catch {detector_width $sizes} detect_p]} {
+        lassign $stack stack_model stack_width stack_length
+        dict set sizes nand_nx [mos $stack_model $stack_width $stack_length 1]
+        dict set sizes nand_nd [mos $stack_model $stack_width 0.5 1]
+        if {[catch {detector_width $sizes $trip_ceiling [dict get $domain vdd_min]} detect_p]} {
             lappend refusals $detect_p
             continue
         }
@@ -860,31 +890,50 @@ proc greenrail::sizer::nand_trip {sizes corner} {
 # on x at every corner. If the NAND trips first in a powered event, the clamp
 # pulls the rail below x before the switch has emptied C_delay, and the timer
 # never holds the gate.
-proc greenrail::sizer::detector_width {sizes} {
+proc greenrail::sizer::detector_width {sizes ceiling vdd_min} {
     variable detect_widths
     variable detect_length
     variable order_margin
     variable corners
+    variable bottom_trip_share
+    foreach {name value} [list ceiling $ceiling vdd_min $vdd_min] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "the detector's $name '$value' is not a positive voltage"
+        }
+    }
     foreach width $detect_widths {
         dict set sizes detect_p [table_pmos $width $detect_length]
-        set ahead 1
+        set reason ""
         foreach corner $corners {
-            set lead [expr {[nand_trip $sizes $corner] - [detector_trip $sizes $corner [vdd $corner]]}]
-            if {$lead < $order_margin} {
-                set ahead 0
+            set trip [detector_trip $sizes $corner [vdd $corner]]
+            if {[nand_trip $sizes $corner] - $trip < $order_margin} {
+                set reason [format "does not trip %.3f V ahead of the NAND at %s" $order_margin $corner]
+                break
+            }
+            if {$trip > $ceiling} {
+                set reason [format "trips at %.3f V at %s, over %.3f V" $trip $corner $ceiling]
+                break
+            }
+            set bottom [expr {$bottom_trip_share * $vdd_min}]
+            if {[vdd $corner] <= $vdd_min + 1e-9 && $trip > $bottom} {
+                set reason [format "trips at %.3f V at %s, over %.3f V on the bottom supply" $trip $corner $bottom]
                 break
             }
         }
-        if {$ahead} {
+        if {$reason eq ""} {
             return $width
         }
     }
-    error [format "the detector does not trip %.2f V ahead of the NAND at %s with detect_p up to %s um" \
-        $order_margin $corner [lindex $detect_widths end]]
+    error "the detector $reason with detect_p up to [lindex $detect_widths end] um"
 }
 
 # x at which the detector resets with the rail at v: the trip voltage with x as the old supply
 proc greenrail::sizer::reset_point {sizes corner v} {
+    variable reset_cache
+    set key [list [dict get $sizes detect_p] [dict get $sizes detect_n] $corner $v]
+    if {[info exists reset_cache($key)]} {
+        return $reset_cache($key)
+    }
     set low 0.0
     set high $v
     for {set step 0} {$step < 40} {incr step} {
@@ -895,7 +944,8 @@ proc greenrail::sizer::reset_point {sizes corner v} {
             set high $middle
         }
     }
-    return [expr {($low + $high) / 2.0}]
+    set reset_cache($key) [expr {($low + $high) / 2.0}]
+    return $reset_cache($key)
 }
 
 # R_detect C_detect at a corner, with the resistor TC at temp when temp is given
@@ -1089,13 +1139,15 @@ proc greenrail::sizer::ramp_nodes {sizes corner} {
 
 # Ramp row over every table corner; returns the worst or stops with it
 proc greenrail::sizer::ramp_stepped_check {domain sizes total} {
-    set limit [expr {[dict get $domain ramp_limit_ma] * 1e-3}]
+    variable ramp_share
+    set limit [expr {$ramp_share * [dict get $domain ramp_limit_ma] * 1e-3}]
     set rows [lmap corner [greenrail::tables::corners] {ramp_stepped $domain $sizes $total $corner}]
     set worst [greenrail::pick::greatest $rows current]
     if {[dict get $worst current] > $limit} {
-        error [format "the stepped ramp reaches %.2f mA at %s (rail %.2f V, o1 %.2f V, d %.2f V, a %.2f V, gate %.2f V), over %.2f mA" \
+        error [format "the stepped ramp reaches %.2f mA at %s (rail %.2f V, o1 %.2f V, d %.2f V, a %.2f V, gate %.2f V), over %.2f mA, %.0f %% of the ramp row" \
             [expr {[dict get $worst current] * 1e3}] [dict get $worst corner] [dict get $worst rail] \
-            [dict get $worst o1] [dict get $worst d] [dict get $worst a] [dict get $worst gate] [expr {$limit * 1e3}]]
+            [dict get $worst o1] [dict get $worst d] [dict get $worst a] [dict get $worst gate] [expr {$limit * 1e3}] \
+            [expr {$ramp_share * 100}]]
     }
     return $worst
 }
@@ -1301,13 +1353,21 @@ proc greenrail::sizer::timer_corners {} {
 # carries the settle current. The extracted netlist charged C_delay to 1.44 V
 # of the 1.63 V bound at slow_cold, the schematic to 1.12 V, so we take the bound.
 proc greenrail::sizer::release_time {domain sizes total c_gate rc corner temp} {
-    set v_on [sagged_rail $corner $total]
-    set plateau [greenrail::discharge::clamp_voltage [dict get $domain tlp_a] $total \
-        [list greenrail::sizer::nfet_density $corner] 0.0]
-    set v_p [expr {min($v_on + [junction [temp $corner]], $plateau)}]
-    set rc_corner [expr {$rc * [delay_spread $corner $temp] * [delay_load $sizes $corner]}]
+    variable release_cache
+
+    # The rails and the gate's fall do not depend on rc, and the timer
+    # window asks for them at every step of its search
+    set key [list [dict get $domain tlp_a] $sizes $total $c_gate $corner $temp]
+    if {![info exists release_cache($key)]} {
+        set v_on [sagged_rail $corner $total]
+        set plateau [greenrail::discharge::clamp_voltage [dict get $domain tlp_a] $total \
+            [list greenrail::sizer::nfet_density $corner] 0.0]
+        set release_cache($key) [list $v_on [expr {min($v_on + [junction [temp $corner]], $plateau)}] \
+            [expr {[delay_spread $corner $temp] * [delay_load $sizes $corner]}] [gate_release $sizes $corner $total $c_gate]]
+    }
+    lassign $release_cache($key) v_on v_p spread gate
+    set rc_corner [expr {$rc * $spread}]
     set timer [stages $sizes $corner $v_on $v_p $rc_corner]
-    set gate [gate_release $sizes $corner $total $c_gate]
     set t_a [dict get $timer a]
     set t_b [expr {[dict get $timer b] - $t_a}]
     return [dict create total [expr {[dict get $timer b] + [dict get $gate fall]}] a $t_a b $t_b \
