@@ -358,9 +358,9 @@ test sizer-ramp-4 {a ramp row just under the chosen design's figure asks more di
         [expr {[dict get $tight figures ramp current] <= [dict get $other ramp_limit_ma] * 1e-3}]
 } -result {1 1}
 
-# The stepped ramp against ngspice on the same devices at ff, 125 C with high
-# passives, the worst corner of the model. The schematic gave 0.105 mA there
-# and the model 0.109 mA for the sizes of the crossings study run.
+# The stepped ramp against ngspice on the same devices, with the Schmitt stage
+# and its buffer, at ff, 125 C with high passives. For the sizes of the 2 um
+# NAND stack ngspice gave 0.206 mA there and the model 0.215 mA.
 test sizer-ramp-stepped-1 {stepped ramp within 20 % of ngspice at fast_hot_high_passives} -body {
     set folder [file join $root build test ramp_chain]
     file mkdir $folder
