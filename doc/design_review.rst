@@ -95,13 +95,13 @@ This table follows Design review of the clamp_lv plan, sections Serious findings
    * - R17
      - The on-time row breaks at sf, 1.95 V, -40 C with low passives, and a step to 1.0 V at sf or ss, -40 C with low passives gives no on-time at all. The NAND's switching point on ``d`` is a ratioed weak PMOS against an LVT stack and drops with the PMOS corner.
      - serious
-     - Not mended yet. The crossings run that ended at 06:33 UTC still gives 0.908 us at sf and 0.992 us at ss, 1.95 V, -40 C with low passives, and no on-time at ss, 1.0 V, -40 C with low passives (sf now passes there). A longer R_delay C_delay alone does not fit, since the worst release is 4.46 us of its 5 us. A timer end that does not follow the PMOS corner is the next mend.
-     - ``greenrail:study:crossings`` in ``signoff/pending``, and the crossings study (Corner crossings of clamp_lv, section Crossings that still break). The detector's own trip is now a bench, ``trip``, whose row ``trip_step_mismatch`` holds the least step that turns the clamp on below 1.35 V over 30 samples at ``fast_cold``, where it trips last.
+     - The timer ends at a Schmitt stage on ``d`` (``trigger_n``, ``trigger_series``, ``trigger_feedback``, ``trigger_p``) and a buffer to ``done``, which drives ``nand_pd`` and ``nand_nd``. The NMOS pair sets its rising threshold, which the sizer reads from the trigger tables at every table corner, sf and fs among them. At 1.95 V and -40 C the share moves from 0.734 at sf to 0.759 at fs, where the old NAND's fell from 0.54 to 0.49. In the crossings run dated 16:50 UTC the on-time at sf, 1.95 V, -40 C with low passives is 1.254 us (was 0.908 us), and the shortest on-time where there is one is 1.184 us at sf, 1.0 V, -40 C with low passives. For the bottom supply the sizer holds ``detect_p`` to a trip of at most 0.95 of ``vdd_min`` on top of ``vdd_min``, which keeps it at 30 um. A step to 1.0 V at ss, -40 C with low passives still gives no on-time, and the analysis stands in ``signoff/pending``.
+     - ``gate_on_time`` at every configured corner, ``sf_cold_low_passives`` among them, tables-trigger-1 to tables-trigger-5, sizer-stages-1 to sizer-stages-4, sizer-trip-3 and the listed miss sizer-trigger-1 (the share moves 0.025, over its 0.02). ``greenrail:detection:bottom_step`` in ``signoff/pending`` and Corner crossings of clamp_lv, section Crossings that still break.
    * - R18
      - A Schmitt timer end would turn the ramp's partial dip of ``d`` into a full trigger.
      - serious
-     - No Schmitt stage is built. The stepped ramp check already follows ``d`` through the whole ramp at every table corner and refuses a design whose ``d`` falls below 0.75 of the rail, so a threshold on ``d`` can be checked against the same figure once it exists.
-     - ramp-run-2 (a ``d`` just above and just below the floor), sizer-ramp-stepped-2, and the listed miss sizer-ramp-stepped-3.
+     - The stepped ramp check takes the Schmitt stage's falling threshold from the trigger tables at each step and refuses any step at which ``d`` falls below it. The ramp row runs over 30 mismatch samples at ``fast_hot_high_passives``, its worst configured corner. That row caught the first sizing of the stage, 1.147 mA in one sample, though the stage never flipped there. Below a 0.9 V rail the 0.42 um NAND stack left ``a`` at half the rail and the driver lifted the gate. The stack is now 2 um wide and the stepped ramp is held to 45 % of the row, and the worst sample of the sign-off of 15:59 UTC drew 0.306 mA.
+     - ramp-run-2 (a ``d`` just above and just below the floor), sizer-ramp-floor-1, sizer-ramp-stepped-1 (against ngspice with the stage), sizer-ramp-stepped-2, sizer-ramp-stepped-4, the listed miss sizer-ramp-stepped-3, and the rows ``ramp_current`` and ``ramp_current_mismatch_worst``.
    * - R20
      - CI would not fit. Seven corners took 24.4 minutes pinned to two cores, and thirteen corners with a second block would take 70 minutes or more.
      - serious
@@ -115,8 +115,8 @@ This table follows Design review of the clamp_lv plan, sections Serious findings
    * - R21
      - The fixes move the worst cases, so crossings that break after a mend are not those that broke before.
      - minor
-     - The crossings study ran again after the ramp and very fast TLP mends, and the worst crossing of each mechanism became a corner (``fs_hot_high_passives``, ``slow_hot_low_passives``, ``fs_cold_high_passives``). It must run again after the timer end is mended.
-     - ``make crossings``, and Corner crossings of clamp_lv, sections Worst figures and Corners added.
+     - The crossings study ran again after the timer end was mended (runs dated 16:50 and 17:20 UTC). It found a new break, a false operating point of the powered bench at tt, 1.0 V, 125 C with high res, which the bench's ``itl1=500`` mends. The trip's worst crossing became the corner ``sf_cold_low_passives``, where ``trip_step_mismatch`` now runs. The shortest passing on-time and the ramp's worst crossing are not corners, since CI is over its time budget.
+     - ``make crossings``, Corner crossings of clamp_lv, sections Worst figures and Corners added, and ``greenrail:study:crossings`` in ``signoff/pending``.
    * - R22
      - The tests could not see a wrong pick. Flipping the ramp check's choice of worst corner, or a min for a max in the detection window, left every test green and changed the design. The on-time hand check took its share term from the code under test and accepted a swapped sense.
      - serious

@@ -6,7 +6,7 @@ The five locked corners tie the passives to the process and leave sf and fs out,
 
 `benches/crossings.tcl` reads the configuration and its limits, writes one deck for each bench and crossing the way signoff writes its own, runs them over the cores it is given, and writes `build/crossings/report.md` and `results.csv`. signoff takes res and cap only both low or both high, so the study builds the model header itself, from the kit's `parameters_res_*`, `parameters_cap_*` and `rescap/res_*__cap_*` files, which exist for every mixed pair. At the two crossings where we compared it with signoff's own runs of the same netlist, `slow_hot` and `fast_hot` on the ramp bench, the figures agreed to every printed digit.
 
-Every figure of every crossing of the last run is in `doc/crossings_results.csv`, copied from the study's `results.csv`.
+Every figure of every crossing of the last study is in `doc/crossings_results.csv`, from the `results.csv` of the two runs below, merged as its first line says.
 
 ## What runs where
 
@@ -18,76 +18,78 @@ Every figure of every crossing of the last run is in `doc/crossings_results.csv`
 
 The mismatch rows are left to signoff, which runs their 30 samples in every CI run, and the area row has no bench. The `trip` bench joined the configuration after the run below, for its mismatch row alone, so the study now runs it at 80 crossings too and records its figure without judging it.
 
-The trip ran on its own at all 80 crossings in the run that ended at 07:41 UTC (`benches/crossings.tcl -benches trip`, six cores, 451 s, no run failed). The least step that turns the clamp on lies between 0.614 V (fs, 1.0 V, 125 C, high passives) and 1.261 V (sf, 1.95 V, -40 C, low passives), all below the 1.35 V of `trip_step_mismatch`. The row's samples run at `fast_cold` (1.153 V nominal), since the sf crossing where the trip is highest is also where the on-time breaks, and cannot become a corner before that is mended.
+The study runs the `trip` bench at all 80 crossings too and records its figure, which no row of the study judges, since its row `trip_step_mismatch` carries samples.
 
 ## Worst figures
 
-The run that ended at 06:33 UTC on 2026-12-23 made 340 runs with none failed, on six cores in 1828 s, for the design committed as "Crossings study, stepped ramp check on chain tables" (396 discharge fingers, `detect_p` of 20 um at L 0.25 um).
+The run dated 16:50 UTC on 2026-12-23 made 420 runs with none failed, on six cores in 2790 s, for the design with the Schmitt timer end and the 2 um NAND stack (commit "NAND stack 2 um wide and the stepped ramp held to 45 % of its row"). It showed a false operating point in the powered bench at tt, 1.0 V, 125 C with high res (see below), so after that bench and `leak` gained their operating-point option we ran those two benches again at their 100 crossings (run dated 17:20 UTC, six cores, 847 s, none failed). The table takes `powered` and `leak` from the second run and the rest from the first.
 
 | Row | Limit | Worst | Margin | Where |
 |---|---|---|---|---|
-| `tlp_peak` | at most 3.3 V | 1.916 V | 1.384 V | ss, -40 C, res and cap low |
-| `vftlp_peak` | at most 4.0 V | 3.943 V | 0.057 V | ss, 125 C, cap low (res low or high) |
+| `tlp_peak` | at most 3.3 V | 1.926 V | 1.374 V | ss, -40 C, res and cap low |
+| `vftlp_peak` | at most 4.0 V | 3.991 V | 0.009 V | ss, 125 C, cap low (res low or high) |
 | `gate_on_time` | at least 1 us | no value | broken | ss, 1.0 V, -40 C, res and cap low |
-| `ramp_current` | at most 1 mA | 0.177 mA | 0.823 mA | sf, 125 C, res and cap high |
-| `powered_settle` | at most 5 us | 4.462 us | 0.538 us | fs, 1.0 V, -40 C, res and cap high |
-| `leakage` | at most 50 uA | 0.817 uA | 49.2 uA | ff, 1.95 V, 125 C, res high, cap low |
+| `gate_on_time`, where it has a value | at least 1 us | 1.184 us | 0.184 us | sf, 1.0 V, -40 C, res and cap low |
+| `ramp_current` | at most 1 mA | 0.291 mA | 0.709 mA | sf, 125 C, res and cap high |
+| `powered_settle` | at most 5 us | 4.755 us | 0.245 us | fs, 1.0 V, -40 C, res and cap high |
+| `leakage` | at most 50 uA | 0.824 uA | 49.2 uA | ff, 1.95 V, 125 C, res high, cap low |
 | `powered_retriggers` | at most 0 | 0 | 0 | none anywhere |
-| `hbm_peak` (stretch) | at most 3.3 V | 2.039 V | 1.261 V | ss, -40 C, res and cap low |
-| `powered_peak` (stretch) | at most 3.3 V | 3.537 V | -0.238 V | ss, 1.95 V, -40 C, res and cap low |
+| `hbm_peak` (stretch) | at most 3.3 V | 2.051 V | 1.249 V | ss, -40 C, res and cap low |
+| `powered_peak` (stretch) | at most 3.3 V | 3.749 V | -0.449 V | ss, 1.95 V, -40 C, res and cap low |
+
+The least step that turns the clamp on lies between 0.600 V (fs, 1.0 V, 125 C, high passives) and 1.263 V (sf, 1.95 V, -40 C, low passives), all below the 1.35 V of `trip_step_mismatch`.
 
 ## Crossings that still break
 
 | Row | Crossing | Figure | What happens |
 |---|---|---|---|
-| `gate_on_time` | ss, 1.0 V, -40 C, res and cap low | no value | a 1.0 V step hardly trips the detector at ss and -40 C, and with the short R_detect C_detect of low passives `gate` never reaches half the rail |
-| `gate_on_time` | sf, 1.95 V, -40 C, res and cap low | 0.908 us | `nand_pd` is the weak PMOS at sf, so the NAND's switching point on `d` drops and the timer ends early |
-| `gate_on_time` | ss, 1.95 V, -40 C, res and cap low | 0.992 us | the same timer end, by 8 ns |
-| `powered_peak` (stretch) | 20 crossings, all at 1.95 V, mostly at -40 C | up to 3.537 V | the stretch row of the powered TLP |
+| `gate_on_time` | ss, 1.0 V, -40 C, res and cap low | no value | `detect_p` lifts `o1` only to about 0.75 V, and the switch takes `d` down to 0.34 V, not below the Schmitt stage's falling threshold, before `x` recovers through the short R_detect C_detect of low passives |
+| `powered_peak` (stretch) | 33 crossings, all at 1.95 V, mostly at -40 C | up to 3.749 V | the stretch row of the powered TLP |
 
-The three on-time breaks need a timer end that does not follow the PMOS corner and a detector that fires on a step to `vdd_min`. Both stand in `signoff/pending` under `greenrail:study:crossings`, and their crossings become corners once the row holds there, since a corner where a binding row breaks would fail every sign-off.
+In the first run the powered bench also gave no settle time at tt, 1.0 V, 125 C with high res (cap low and cap high). Its operating point had put the inner nodes of R_delay at 213 to 639 V and `d` at -1.13 V, with the clamp held on from the start. That is a false point of the kit's poly resistor, whose voltage coefficient drives the body resistance to zero and below at some 200 V across a 30 um piece, and ngspice's gmin stepping had settled on it. With 500 plain Newton iterations first (`itl1=500`) both crossings start from the true point and settle in 3.12 and 3.64 us.
+
+The bottom step stands in `signoff/pending` under `greenrail:detection:bottom_step`. At 1.0 V and -40 C every device of the detector and the switch runs near its threshold. On the extracted netlist at that crossing no `detect_p` from 12 to 60 um fired, a wider switch loads `o1` and also lost the locked `slow_cold` corner, and on the sizer's stepped ramp a `detect_p` wider than 30 um takes `d` below the stage's falling threshold at ff and fs, 125 C with high passives, which would fire the clamp on a power-up ramp.
 
 ## What changed in the design
 
-Two rows broke at crossings on the clamp as signed off before the study. The study's ramp bench on that design's extracted netlist gave 9.90 mA at fs, 125 C with high passives, and the very fast TLP figure of 4.007 V at ss, 125 C with the MIM low is the one given in Design review of the clamp_lv plan, section Review of the first sign-off and the changed plan, R16, which we did not rerun.
+The timer now ends at a Schmitt stage on `d` whose rising threshold the NMOS pair `trigger_n` and `trigger_feedback` sets. At 1.95 V and -40 C the sizer's rising share moves from 0.734 of the rail at sf to 0.759 at fs, where the old NAND's switching point fell from 0.54 to 0.49.
 
 | Row | Crossing | Before | After |
 |---|---|---|---|
-| `ramp_current` | fs, 125 C, res and cap high | 9.90 mA | 0.090 mA |
-| `vftlp_peak` | ss, 125 C, cap low | 4.007 V | 3.943 V |
+| `gate_on_time` | sf, 1.95 V, -40 C, res and cap low | 0.908 us | 1.254 us |
+| `gate_on_time` | ss, 1.95 V, -40 C, res and cap low | 0.992 us | 1.309 us |
+| `powered_settle` | fs, 1.0 V, -40 C, res and cap high | 4.462 us | 4.755 us |
+| `ramp_current` | sf, 125 C, res and cap high | 0.177 mA | 0.291 mA |
+| `vftlp_peak` | ss, 125 C, cap low | 3.943 V | 3.991 V |
 
-The ramp broke because `detect_p`, 4 um at L 0.18 um, leaked enough with the ramp's small V_sg to hold `o1` up at 0.6 to 0.9 V of rail. The switch then pulled `d` down, `a` rose and the pull-up lifted `gate`. `detect_p` is now drawn at L 0.25 um. The longer device trips later, so it is 20 um wide to stay ahead of the NAND's input on `x`, and `nand_px` stays at 0.18 um. An intermediate design with `nand_px` at 0.25 um too (run of 05:34 UTC) held the ramp, but a step to 1.0 V at -40 C no longer lifted the gate there, at the locked `slow_cold` corner among others.
-
-The very fast TLP design is now sized at ss and 125 C with the MIM low, and to 85 % of the row's limit. That took the discharge device from 326 to 396 fingers and the pull-up from 470 to 540 um, and the block from 4418 to 5116 um2.
-
-The sizer's tables gain the corners added below and two sf corners of their own, sf at 1.95 V and 125 C with high passives and sf at 1.95 V and -40 C with low passives. Its ramp check now follows the rail from 0 V to 1.95 V in 10 ns steps through the detector, the switch and `d`, the NAND, the inverter and the driver at every table corner, and refuses a design whose `d` falls below 0.75 of the rail. On the same devices at ff, 125 C with high passives it gave 0.109 mA of ramp current where ngspice gave 0.101 mA (test sizer-ramp-stepped-1). It does not reproduce the earlier design's firing, though, since it lets `o1` fall back about 50 ns early, and that case is kept as a listed miss (sizer-ramp-stepped-3).
+The first sizing of the Schmitt stage failed `ramp_current_mismatch_worst` in CI, 1.147 mA in one sample of 30 at `fast_hot_high_passives`. The stage never flipped. Below a 0.9 V rail `x` lags the ramp by some 0.17 V, and the NAND stack of 0.42 um left `a` at about half the rail, so `inv_n` held `b` down and the 540 um pull-up lifted the gate to 0.44 V against the weak pull-down. The stack is now 2 um wide, which took that sample from 1.70 to 0.32 mA on the extracted netlist, and the sizer holds its stepped ramp to 45 % of the row. The wider stack moves the NAND's trip on `x` away from the detector's, so the sizer now holds `detect_p` between a ceiling on its powered trip and a limit on its trip on the bottom supply. That gives 30 um, as before.
 
 ## Corners added
 
-One corner for each mechanism the study found, each the worst crossing of its row that signoff can run.
-
 | Corner | Process, supply, temperature, passives | Row it holds |
 |---|---|---|
-| `fs_hot_high_passives` | fs, 1.95 V, 125 C, high | `ramp_current` |
-| `slow_hot_low_passives` | ss, 1.0 V, 125 C, low | `vftlp_peak` (the break was at cap low with either res) |
+| `fs_hot_high_passives` | fs, 1.95 V, 125 C, high | `ramp_current` (earlier run) |
+| `slow_hot_low_passives` | ss, 1.0 V, 125 C, low | `vftlp_peak` |
 | `fs_cold_high_passives` | fs, 1.0 V, -40 C, high | `powered_settle` |
+| `sf_cold_low_passives` | sf, 1.95 V, -40 C, low | the trip, and the old on-time break; `trip_step_mismatch` runs its samples here |
 
-The other rows' worst crossings already sit at a configured corner or at one with the same mechanism (`tlp_peak` at ss with its own temperature, `leakage` at ff, 1.95 V, 125 C).
+Two worst crossings are not corners. The shortest passing on-time, 1.184 us at sf, 1.0 V, -40 C with low passives, would need its own device tables, which the sizer would then size against, and another 80 s or so of CI. The ramp's worst crossing, 0.291 mA at sf, 125 C with high passives, is within 2 % of `fast_hot_high_passives` (0.285 mA), where the ramp's mismatch row already runs. The pinned two-core CI took 50.4 minutes before `sf_cold_low_passives` was added, over the 45 minutes we allow, so both stay in `signoff/pending` under `greenrail:study:crossings`. The other rows' worst crossings sit at a configured corner (`vftlp_peak`, `powered_settle`, `leakage`) or break a row there (`tlp_peak` and `hbm_peak` at ss, -40 C with low passives, where the bottom step breaks the on-time).
 
 ## Margins at the configured corners
 
-From the clean-clone `.ci/run` of 06:04 UTC, pinned to two cores, on the same design. Every row was met at all ten corners.
+From the full `signoff run` of 15:59 UTC in the working tree, on the same design before `sf_cold_low_passives` was added. Every row was met at all ten corners.
 
 | Row | Worst | At | Margin |
 |---|---|---|---|
-| `tlp_peak` | 1.846 V | `slow_cold` | 44 % |
-| `vftlp_peak` | 3.943 V | `slow_hot_low_passives` | 1.4 % |
-| `gate_on_time` | 1.044 us | `fast_cold` | 4.4 % |
-| `ramp_current` | 0.159 mA | `fast_hot_high_passives` | 84 % |
-| `powered_settle` | 4.462 us | `fs_cold_high_passives` | 10.8 % |
-| `leakage` | 0.817 uA | `fast_hot_high_passives` | 98 % |
+| `tlp_peak` | 1.855 V | `slow_cold` | 44 % |
+| `vftlp_peak` | 3.991 V | `slow_hot_low_passives` | 0.2 % |
+| `gate_on_time` | 1.246 us | `fast_hot` | 24.6 % |
+| `ramp_current` | 0.285 mA | `fast_hot_high_passives` | 71 % |
+| `ramp_current_mismatch_worst` | 0.306 mA | `fast_hot_high_passives`, sample 27 | 69 % |
+| `powered_settle` | 4.755 us | `fs_cold_high_passives` | 4.9 % |
+| `leakage` | 0.824 uA | `fast_hot_high_passives` | 98 % |
 
-`vftlp_peak` and `gate_on_time` stay below the 5 % we aim for. The very fast TLP peak on the extracted netlist ran 0.55 V above the sizer's own figure at `slow_hot_low_passives` (3.39 V), so a 5 % margin would need the row sized to about 80 % of its limit, and the on-time at `fast_cold` waits on the new timer end.
+`vftlp_peak` and `powered_settle` stay below the 5 % we aim for. The very fast TLP peak rose from 3.943 V with this design's changes, the wider NAND stack and the Schmitt stage among them, and we have not separated their shares.
 
 ## CI time
 

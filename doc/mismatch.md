@@ -1,8 +1,23 @@
 # Mismatch of the trigger and the timer
 
-CI holds four rows over 30 fixed-seed mismatch samples on the extracted netlist. The TLP and ramp rows run at tt, the ramp row runs again at `fast_hot_high_passives` where the ramp current is greatest, and the detector's own trip (`trip.step_v`, the least 1 ns step on the powered rail that turns the clamp on) runs at `fast_cold`, where it trips last. `make mc RUNS=N` runs N samples of each of these at its own corners, and also the on-time at `fast_cold` and the powered release at `fs_cold_high_passives`, the tightest configured corners of those rows, from `benches/mismatch.toml`.
+CI holds four rows over 30 fixed-seed mismatch samples on the extracted netlist. The TLP and ramp rows run at tt, the ramp row runs again at `fast_hot_high_passives` where the ramp current is greatest, and the detector's own trip (`trip.step_v`, the least 1 ns step on the powered rail that turns the clamp on) runs at `sf_cold_low_passives`, where it trips last in the crossings study. `make mc RUNS=N` runs N samples of each of these at its own corners, and also the on-time at `fast_hot` and the powered release at `fs_cold_high_passives`, the tightest configured corners of those rows, from `benches/mismatch.toml`.
 
-## Run
+## CI rows on the present design
+
+The full `signoff run` of 15:59 UTC in the working tree, on the design with the Schmitt timer end and the 2 um NAND stack, before `sf_cold_low_passives` was added, gave these spreads over 30 samples each.
+
+| Row | Corner | Least | Greatest | Limit |
+|---|---|---|---|---|
+| `tlp_peak_mismatch` | tt | 1.6982 V | 1.7008 V | at most 3.3 V |
+| `ramp_current_mismatch` | tt | 0.0189 mA | 0.0202 mA | at most 1 mA |
+| `ramp_current_mismatch_worst` | `fast_hot_high_passives` | 0.269 mA | 0.306 mA | at most 1 mA |
+| `trip_step_mismatch` | `fast_cold` | 1.1461 V | 1.1578 V | at most 1.35 V |
+
+The first sizing of the Schmitt stage, with a 0.42 um NAND stack, spread from 0.54 to 1.15 mA on the ramp at `fast_hot_high_passives` and failed the row. There the gate is held near 0.4 V by small devices in their subthreshold region, so the current follows their mismatch almost exponentially. With the 2 um stack the gate stays lower and the spread is 12 % of the nominal.
+
+The samples of the on-time and the powered release below, and the trip at `sf_cold_low_passives`, were not run on this design. `make mc` was not run again.
+
+## Run on an earlier design
 
 We ran `make mc RUNS=30` on 2026-12-23 from 07:06 to 07:20 UTC on all eight cores, on the extracted netlist of the design with 396 discharge fingers and `detect_p` of 20 um at L 0.25 um. That run read the configuration before the ramp row at `fast_hot_high_passives` was added, so its figures are not in it. The output is `build/mc.txt`, and the per-sample logs are under `build/mc/spec/`.
 
