@@ -48,7 +48,7 @@ The least step that turns the clamp on lies between 0.600 V (fs, 1.0 V, 125 C, h
 
 In the first run the powered bench also gave no settle time at tt, 1.0 V, 125 C with high res (cap low and cap high). Its operating point had put the inner nodes of R_delay at 213 to 639 V and `d` at -1.13 V, with the clamp held on from the start. That is a false point of the kit's poly resistor, whose voltage coefficient drives the body resistance to zero and below at some 200 V across a 30 um piece, and ngspice's gmin stepping had settled on it. With 500 plain Newton iterations first (`itl1=500`) both crossings start from the true point and settle in 3.12 and 3.64 us.
 
-The bottom step stands in `signoff/pending` under `greenrail:detection:bottom_step`. At 1.0 V and -40 C every device of the detector and the switch runs near its threshold. On the extracted netlist at that crossing no `detect_p` from 12 to 60 um fired, a wider switch loads `o1` and also lost the locked `slow_cold` corner, and on the sizer's stepped ramp a `detect_p` wider than 30 um takes `d` below the stage's falling threshold at ff and fs, 125 C with high passives, which would fire the clamp on a power-up ramp.
+The bottom step stands in `signoff/pending` under `greenrail:study:crossings`. At 1.0 V and -40 C every device of the detector and the switch runs near its threshold. On the extracted netlist at that crossing no `detect_p` from 12 to 60 um fired, a wider switch loads `o1` and also lost the locked `slow_cold` corner, and on the sizer's stepped ramp a `detect_p` wider than 30 um takes `d` below the stage's falling threshold at ff and fs, 125 C with high passives, which would fire the clamp on a power-up ramp.
 
 ## What changed in the design
 

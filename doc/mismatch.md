@@ -15,7 +15,16 @@ The full `signoff run` of 15:59 UTC in the working tree, on the design with the 
 
 The first sizing of the Schmitt stage, with a 0.42 um NAND stack, spread from 0.54 to 1.15 mA on the ramp at `fast_hot_high_passives` and failed the row. There the gate is held near 0.4 V by small devices in their subthreshold region, so the current follows their mismatch almost exponentially. With the 2 um stack the gate stays lower and the spread is 12 % of the nominal.
 
-The samples of the on-time and the powered release below, and the trip at `sf_cold_low_passives`, were not run on this design. `make mc` was not run again.
+`make mc RUNS=30` ran again from 18:17 to 18:47 UTC on six cores, on the same design with `sf_cold_low_passives` configured. Its output is `build/mc.txt`.
+
+| Figure | Corner | Least | Greatest | Sigma | Limit |
+|---|---|---|---|---|---|
+| `trip.step_v` | `sf_cold_low_passives` | 1.2586 V | 1.2703 V | 2.7 mV | at most 1.35 V |
+| `ontime.gate_on_us` | `fast_hot` | 1.224 us | 1.280 us | 14 ns | at least 1 us |
+| `ramp.peak_ma` | `fast_hot_high_passives` | 0.2687 mA | 0.3063 mA | 10 uA | at most 1 mA |
+| `powered.settle_us` | `fs_cold_high_passives` | no figure in 7 of 30 samples | | | at most 5 us |
+
+The powered release over mismatch is not measured. Three samples at `fs_cold_high_passives` stopped at their initial time point with "Timestep too small" on a piece of `gate`, and in four the clamp current still ended above 10 uA (sample 11 among them). We have not read those runs further, so it is open whether the clamp stays on in them or the operating point is a false one, like the one the powered bench met at tt, 1.0 V, 125 C with high res.
 
 ## Run on an earlier design
 
