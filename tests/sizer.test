@@ -253,7 +253,7 @@ test sizer-order-2 {a wide nand_px trips the NAND first and is refused, a narrow
     dict set other nand_px [greenrail::sizer::mos sky130_fd_pr__pfet_01v8 1 0.18 1]
     set chosen [expr {[dict get $sizes detect_p w] * [dict get $sizes detect_p fingers]}]
     list $wide [string match {the detector does not trip*} $message] \
-        [expr {[greenrail::sizer::detector_width $other $trip_ceiling $vdd_min] <= $chosen}]
+        [expr {[greenrail::sizer::detector_width $other $trip_ceiling $vdd_min] == $chosen}]
 } -result {1 1 1}
 
 # The detector's trip ceiling: the chosen detect_p trips at most at the
@@ -344,17 +344,11 @@ test sizer-ramp-3 {ramp current at slow_hot within 5 % of a hand calculation} -b
     expr {abs($current / [dict get $figures ramp current] - 1.0) < 0.05}
 } -result 1
 
-# The pull-down holds the gate lower, and more discharge fingers carry less
-# each, so either answers a tighter ramp row
-test sizer-ramp-4 {a ramp row just under the chosen design's figure asks more discharge fingers or pull-down} -body {
+test sizer-ramp-4 {a ramp row just under the chosen design's figure asks more discharge fingers} -body {
     set other $domain
     dict set other ramp_limit_ma [expr {[dict get $figures ramp current] * 1e3 * 0.95}]
     set tight [greenrail::sizer::run $other]
-    set strength [list ::apply {{device} {
-        expr {[dict get $device w] * [dict get $device fingers] / [dict get $device l]}
-    }}]
-    list [expr {[dict get $tight sizes discharge fingers] > [dict get $sizes discharge fingers] \
-            || [{*}$strength [dict get $tight sizes pulldown]] > [{*}$strength [dict get $sizes pulldown]]}] \
+    list [expr {[dict get $tight sizes discharge fingers] > [dict get $sizes discharge fingers]}] \
         [expr {[dict get $tight figures ramp current] <= [dict get $other ramp_limit_ma] * 1e-3}]
 } -result {1 1}
 

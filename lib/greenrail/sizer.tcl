@@ -901,6 +901,7 @@ proc greenrail::sizer::detector_width {sizes ceiling vdd_min} {
             error "the detector's $name '$value' is not a positive voltage"
         }
     }
+    set bottom [expr {$bottom_trip_share * $vdd_min}]
     foreach width $detect_widths {
         dict set sizes detect_p [table_pmos $width $detect_length]
         set reason ""
@@ -914,7 +915,6 @@ proc greenrail::sizer::detector_width {sizes ceiling vdd_min} {
                 set reason [format "trips at %.3f V at %s, over %.3f V" $trip $corner $ceiling]
                 break
             }
-            set bottom [expr {$bottom_trip_share * $vdd_min}]
             if {[vdd $corner] <= $vdd_min + 1e-9 && $trip > $bottom} {
                 set reason [format "trips at %.3f V at %s, over %.3f V on the bottom supply" $trip $corner $bottom]
                 break
