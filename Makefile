@@ -38,7 +38,7 @@ tables:
 
 # Mismatch beyond CI's 30 samples, on the extracted netlist, each row at its
 # own corners: the TLP and ramp rows at tt, the ramp again at fast_hot_high_passives,
-# the detector's trip at sf_cold_low_passives,
+# the detector's trip at fast_cold,
 # and the on-time and the powered release of benches/mismatch.toml
 RUNS ?= 200
 mc: all

@@ -3,9 +3,9 @@ Xdut vdd_pin 0 clamp_lv
 Vsense vdd vdd_pin 0
 Vsupply vdd 0 {vdd}
 
-* Newton first, as in the powered bench, so that gmin stepping cannot settle
-* on the poly resistor's false high-voltage point
-.options itl1=500
+* Source stepping alone, as in the powered bench, so that the operating point
+* cannot settle on the poly resistor's false high-voltage point
+.options noopiter gminsteps=0
 
 .control
 op

@@ -12,12 +12,15 @@ Itlp 0 vdd PWL(0 0 1.25n 0 13.75n 1.33 101.25n 1.33 113.75n 0)
 * resolves the sub-nanosecond peak at the start of the pulse. KLU keeps the
 * extracted netlist inside the bench's time budget.
 *
-* The operating point takes 500 plain Newton iterations before gmin stepping.
-* Gmin stepping can settle on a false point of the kit's poly resistor, whose
-* voltage coefficient drives the body resistance to zero and below at some
-* 200 V across a 30 um piece. At tt, 1.0 V, 125 C with high res it put the
-* inner nodes of R_delay at 213 to 639 V and d at -1.13 V, and held the clamp on.
-.options method=gear reltol=1e-5 klu itl1=500
+* The operating point comes from source stepping alone (noopiter, gminsteps=0),
+* which raises the supply from 0 V and so stays on the true branch. The kit's
+* poly resistor has a voltage coefficient that drives its body resistance to
+* zero and below at some 200 V across a 30 um piece, and both plain Newton
+* and gmin stepping settled on such a false point. At tt, 1.0 V, 125 C with
+* high res they put the inner nodes of R_delay at 213 to 639 V and d at
+* -1.13 V, with the clamp held on, and so did three mismatch samples at
+* fs_cold_high_passives even after 500 Newton iterations.
+.options method=gear reltol=1e-5 klu noopiter gminsteps=0
 
 * The run starts from the operating point at power, without uic, so the
 * clamp is settled when the pulse arrives.

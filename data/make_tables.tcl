@@ -8,12 +8,12 @@ namespace eval make_tables {
     # The locked corners and those the project's configuration adds
     variable limits {signoff/clamp_lv.limits.toml signoff/clamp_lv.toml}
 
-    # Corners of the tables alone, for the sizer's checks at a crossing that
-    # no configured corner covers: sf at 125 C with high passives, where the
-    # ramp peaks in Corner crossings of clamp_lv. Its sf corner at -40 C with
-    # low passives is now one of the configuration's.
+    # Corners of the tables alone, for the sizer's checks at the crossings
+    # that no configured corner covers: sf at both temperature ends, where the
+    # ramp peaks and the timer ends soonest in Corner crossings of clamp_lv
     variable table_corners {
         {name sf_hot_high_passives process sf vdd 1.95 temp 125 res high cap high}
+        {name sf_cold_low_passives process sf vdd 1.95 temp -40 res low cap low}
     }
     variable kit_lib {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
 

@@ -96,7 +96,7 @@ This table follows Design review of the clamp_lv plan, sections Serious findings
      - The on-time row breaks at sf, 1.95 V, -40 C with low passives, and a step to 1.0 V at sf or ss, -40 C with low passives gives no on-time at all. The NAND's switching point on ``d`` is a ratioed weak PMOS against an LVT stack and drops with the PMOS corner.
      - serious
      - The timer ends at a Schmitt stage on ``d`` (``trigger_n``, ``trigger_series``, ``trigger_feedback``, ``trigger_p``) and a buffer to ``done``, which drives ``nand_pd`` and ``nand_nd``. The NMOS pair sets its rising threshold, which the sizer reads from the trigger tables at every table corner, sf and fs among them. At 1.95 V and -40 C the share moves from 0.734 at sf to 0.759 at fs, where the old NAND's fell from 0.54 to 0.49. In the crossings run dated 16:50 UTC the on-time at sf, 1.95 V, -40 C with low passives is 1.254 us (was 0.908 us), and the shortest on-time where there is one is 1.184 us at sf, 1.0 V, -40 C with low passives. For the bottom supply the sizer holds ``detect_p`` to a trip of at most 0.95 of ``vdd_min`` on top of ``vdd_min``, which keeps it at 30 um. A step to 1.0 V at ss, -40 C with low passives still gives no on-time, and the analysis stands in ``signoff/pending``.
-     - ``gate_on_time`` at every configured corner, ``sf_cold_low_passives`` among them, tables-trigger-1 to tables-trigger-5, sizer-stages-1 to sizer-stages-4, sizer-trip-3 and the listed miss sizer-trigger-1 (the share moves 0.025, over its 0.02). ``greenrail:study:crossings`` in ``signoff/pending`` and Corner crossings of clamp_lv, section Crossings that still break.
+     - ``gate_on_time`` at every configured corner, tables-trigger-1 to tables-trigger-5, sizer-stages-1 to sizer-stages-4, sizer-trip-3 and the listed miss sizer-trigger-1 (the share moves 0.025, over its 0.02). ``greenrail:study:crossings`` in ``signoff/pending`` and Corner crossings of clamp_lv, section Crossings that still break.
    * - R18
      - A Schmitt timer end would turn the ramp's partial dip of ``d`` into a full trigger.
      - serious
@@ -115,7 +115,7 @@ This table follows Design review of the clamp_lv plan, sections Serious findings
    * - R21
      - The fixes move the worst cases, so crossings that break after a mend are not those that broke before.
      - minor
-     - The crossings study ran again after the timer end was mended (runs dated 16:50 and 17:20 UTC). It found a new break, a false operating point of the powered bench at tt, 1.0 V, 125 C with high res, which the bench's ``itl1=500`` mends. The trip's worst crossing became the corner ``sf_cold_low_passives``, where ``trip_step_mismatch`` now runs. The shortest passing on-time and the ramp's worst crossing are not corners, since CI is over its time budget.
+     - The crossings study ran again after the timer end was mended (runs dated 16:50 and 17:20 UTC). It found a new break, a false operating point of the powered bench at tt, 1.0 V, 125 C with high res, which the powered and leak benches now avoid by finding their operating point by source stepping alone. The worst crossings of the trip, of the passing on-time and of the ramp are not corners, since CI on two cores took 68 minutes with the trip's as an eleventh corner.
      - ``make crossings``, Corner crossings of clamp_lv, sections Worst figures and Corners added, and ``greenrail:study:crossings`` in ``signoff/pending``.
    * - R22
      - The tests could not see a wrong pick. Flipping the ramp check's choice of worst corner, or a min for a max in the detection window, left every test green and changed the design. The on-time hand check took its share term from the code under test and accepted a swapped sense.

@@ -46,7 +46,7 @@ The least step that turns the clamp on lies between 0.600 V (fs, 1.0 V, 125 C, h
 | `gate_on_time` | ss, 1.0 V, -40 C, res and cap low | no value | `detect_p` lifts `o1` only to about 0.75 V, and the switch takes `d` down to 0.34 V, not below the Schmitt stage's falling threshold, before `x` recovers through the short R_detect C_detect of low passives |
 | `powered_peak` (stretch) | 33 crossings, all at 1.95 V, mostly at -40 C | up to 3.749 V | the stretch row of the powered TLP |
 
-In the first run the powered bench also gave no settle time at tt, 1.0 V, 125 C with high res (cap low and cap high). Its operating point had put the inner nodes of R_delay at 213 to 639 V and `d` at -1.13 V, with the clamp held on from the start. That is a false point of the kit's poly resistor, whose voltage coefficient drives the body resistance to zero and below at some 200 V across a 30 um piece, and ngspice's gmin stepping had settled on it. With 500 plain Newton iterations first (`itl1=500`) both crossings start from the true point and settle in 3.12 and 3.64 us.
+In the first run the powered bench also gave no settle time at tt, 1.0 V, 125 C with high res (cap low and cap high). Its operating point had put the inner nodes of R_delay at 213 to 639 V and `d` at -1.13 V, with the clamp held on from the start. That is a false point of the kit's poly resistor, whose voltage coefficient drives the body resistance to zero and below at some 200 V across a 30 um piece, and ngspice's gmin stepping had settled on it. The powered and leak benches now find their operating point by source stepping alone (`noopiter gminsteps=0`), which raises the supply from 0 V and stays on the true branch. With 500 plain Newton iterations first, as we tried before, both crossings started from the true point and settled in 3.12 and 3.64 us, but three mismatch samples at `fs_cold_high_passives` still found the false point; source stepping gave all three a settle time.
 
 The bottom step stands in `signoff/pending` under `greenrail:study:crossings`. At 1.0 V and -40 C every device of the detector and the switch runs near its threshold. On the extracted netlist at that crossing no `detect_p` from 12 to 60 um fired, a wider switch loads `o1` and also lost the locked `slow_cold` corner, and on the sizer's stepped ramp a `detect_p` wider than 30 um takes `d` below the stage's falling threshold at ff and fs, 125 C with high passives, which would fire the clamp on a power-up ramp.
 
@@ -66,18 +66,19 @@ The first sizing of the Schmitt stage failed `ramp_current_mismatch_worst` in CI
 
 ## Corners added
 
+The corners of earlier studies stay, and this study adds none.
+
 | Corner | Process, supply, temperature, passives | Row it holds |
 |---|---|---|
 | `fs_hot_high_passives` | fs, 1.95 V, 125 C, high | `ramp_current` (earlier run) |
 | `slow_hot_low_passives` | ss, 1.0 V, 125 C, low | `vftlp_peak` |
 | `fs_cold_high_passives` | fs, 1.0 V, -40 C, high | `powered_settle` |
-| `sf_cold_low_passives` | sf, 1.95 V, -40 C, low | the trip, and the old on-time break; `trip_step_mismatch` runs its samples here |
 
-Two worst crossings are not corners. The shortest passing on-time, 1.184 us at sf, 1.0 V, -40 C with low passives, would need its own device tables, which the sizer would then size against, and another 80 s or so of CI. The ramp's worst crossing, 0.291 mA at sf, 125 C with high passives, is within 2 % of `fast_hot_high_passives` (0.285 mA), where the ramp's mismatch row already runs. The pinned two-core CI took 50.4 minutes before `sf_cold_low_passives` was added, over the 45 minutes we allow, so both stay in `signoff/pending` under `greenrail:study:crossings`. The other rows' worst crossings sit at a configured corner (`vftlp_peak`, `powered_settle`, `leakage`) or break a row there (`tlp_peak` and `hbm_peak` at ss, -40 C with low passives, where the bottom step breaks the on-time).
+Three worst crossings are not corners, because of CI's time. With `sf_cold_low_passives` (sf, 1.95 V, -40 C, low passives), where the detector trips last at 1.263 V, as an eleventh corner carrying the trip row's 30 samples, the clean-clone CI on two cores took 68 minutes, 53 of them in the rows. A trip search there takes about twice as long a sample as at `fast_cold`. We took the corner out again, and the trip row's samples run at `fast_cold`. The shortest passing on-time, 1.184 us at sf, 1.0 V, -40 C with low passives, would also need device tables of its own, which the sizer would then size against. The ramp's worst crossing, 0.291 mA at sf, 125 C with high passives, is within 2 % of `fast_hot_high_passives` (0.285 mA), where the ramp's mismatch row already runs. All three stand in `signoff/pending` under `greenrail:study:crossings`. The other rows' worst crossings sit at a configured corner (`vftlp_peak`, `powered_settle`, `leakage`) or at ss, -40 C with low passives (`tlp_peak`, `hbm_peak`), where the bottom step breaks the on-time.
 
 ## Margins at the configured corners
 
-From the full `signoff run` of 15:59 UTC in the working tree, on the same design before `sf_cold_low_passives` was added. Every row was met at all ten corners.
+From the full `signoff run` of 15:59 UTC in the working tree, on the same design. Every row was met at all ten corners.
 
 | Row | Worst | At | Margin |
 |---|---|---|---|

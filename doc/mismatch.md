@@ -1,10 +1,10 @@
 # Mismatch of the trigger and the timer
 
-CI holds four rows over 30 fixed-seed mismatch samples on the extracted netlist. The TLP and ramp rows run at tt, the ramp row runs again at `fast_hot_high_passives` where the ramp current is greatest, and the detector's own trip (`trip.step_v`, the least 1 ns step on the powered rail that turns the clamp on) runs at `sf_cold_low_passives`, where it trips last in the crossings study. `make mc RUNS=N` runs N samples of each of these at its own corners, and also the on-time at `fast_hot` and the powered release at `fs_cold_high_passives`, the tightest configured corners of those rows, from `benches/mismatch.toml`.
+CI holds four rows over 30 fixed-seed mismatch samples on the extracted netlist. The TLP and ramp rows run at tt, the ramp row runs again at `fast_hot_high_passives` where the ramp current is greatest, and the detector's own trip (`trip.step_v`, the least 1 ns step on the powered rail that turns the clamp on) runs at `fast_cold`, where it trips last of the configured corners. Its worst crossing, sf at 1.95 V and -40 C with low passives, is not a configured corner (Corner crossings of clamp_lv, section Corners added), so `make mc` ran it there in the run below while it briefly was one. `make mc RUNS=N` runs N samples of each of these at its own corners, and also the on-time at `fast_hot` and the powered release at `fs_cold_high_passives`, the tightest configured corners of those rows, from `benches/mismatch.toml`.
 
 ## CI rows on the present design
 
-The full `signoff run` of 15:59 UTC in the working tree, on the design with the Schmitt timer end and the 2 um NAND stack, before `sf_cold_low_passives` was added, gave these spreads over 30 samples each.
+The full `signoff run` of 15:59 UTC in the working tree, on the design with the Schmitt timer end and the 2 um NAND stack, gave these spreads over 30 samples each.
 
 | Row | Corner | Least | Greatest | Limit |
 |---|---|---|---|---|
@@ -15,7 +15,7 @@ The full `signoff run` of 15:59 UTC in the working tree, on the design with the 
 
 The first sizing of the Schmitt stage, with a 0.42 um NAND stack, spread from 0.54 to 1.15 mA on the ramp at `fast_hot_high_passives` and failed the row. There the gate is held near 0.4 V by small devices in their subthreshold region, so the current follows their mismatch almost exponentially. With the 2 um stack the gate stays lower and the spread is 12 % of the nominal.
 
-`make mc RUNS=30` ran again from 18:17 to 18:47 UTC on six cores, on the same design with `sf_cold_low_passives` configured. Its output is `build/mc.txt`.
+`make mc RUNS=30` ran again from 18:17 to 18:47 UTC on six cores, on the same design while `sf_cold_low_passives` was a configured corner, before the powered bench's operating point moved to source stepping. Its output is `build/mc.txt`.
 
 | Figure | Corner | Least | Greatest | Sigma | Limit |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The first sizing of the Schmitt stage, with a 0.42 um NAND stack, spread from 0.
 | `ramp.peak_ma` | `fast_hot_high_passives` | 0.2687 mA | 0.3063 mA | 10 uA | at most 1 mA |
 | `powered.settle_us` | `fs_cold_high_passives` | no figure in 7 of 30 samples | | | at most 5 us |
 
-The powered release over mismatch is not measured. Three samples at `fs_cold_high_passives` stopped at their initial time point with "Timestep too small" on a piece of `gate`, and in four the clamp current still ended above 10 uA (sample 11 among them). We have not read those runs further, so it is open whether the clamp stays on in them or the operating point is a false one, like the one the powered bench met at tt, 1.0 V, 125 C with high res.
+The powered release over mismatch is not measured. Three samples at `fs_cold_high_passives` stopped at their initial time point with "Timestep too small" on a piece of `gate`, and in four the clamp current still ended above 10 uA (sample 11 among them). Samples 1, 11 and 13 started from a false operating point of the poly resistor, with R_delay's inner nodes at some -220 V or below. Run again with the operating point from source stepping, which the powered bench now uses, they settled in 4.764, 4.639 and 4.687 us. The other four samples were not run again, and `make mc` was not run again after the change.
 
 ## Run on an earlier design
 
