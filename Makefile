@@ -68,8 +68,8 @@ tables:
 
 # Mismatch beyond CI's 30 samples, on the extracted netlist, each row at its
 # own corners: the TLP and ramp rows at tt, the ramp again at fast_hot_high_passives,
-# the detector's trip at fast_cold,
-# and the on-time and the powered release of benches/mismatch.toml
+# the detector's trip at fast_cold, the powered release at fs_cold_high_passives,
+# and the on-time of benches/mismatch.toml at fast_hot
 RUNS ?= 200
 mc: all
 	signoff sim benches/mismatch.toml tlp ramp trip ontime powered --samples $(RUNS) --out build/mc > build/mc.txt 2>&1; \

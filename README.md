@@ -20,7 +20,7 @@ Other targets serve the design work.
 | `make model-compare` | Runs the benches on the Verilog-A model and compares its figures with the last sign-off run's extracted ones (doc/model.md) |
 | `make datasheet` | Rebuilds `doc/clamp_lv.md` and its plots from the last sign-off run's report, with a TLP sweep and waveform runs on its extracted netlist; installs matplotlib into `build/venv` on first use |
 | `make tables` | Remakes the kit device tables in `data/` |
-| `make mc RUNS=200` | Runs the mismatch rows over more fixed-seed samples, each at its own corners: `tlp` and `ramp` at tt, the detector's `trip` at fast_cold, and the on-time and powered release of `benches/mismatch.toml` |
+| `make mc RUNS=200` | Runs the mismatch rows over more fixed-seed samples, each at its own corners: `tlp` and `ramp` at tt, `ramp` again at fast_hot_high_passives, the detector's `trip` at fast_cold, the powered release at fs_cold_high_passives, and the on-time of `benches/mismatch.toml` at fast_hot |
 | `make check` | Runs our own layout checks on the built GDS, `make check-ring` (a closed P+ tap ring on VSS around the discharge device) and `make check-straps` (every strap on the discharge path at least as wide as both pulses ask), described in doc/checks.md |
 | `make proof` | Compares the sizer's predictions at every configured corner with the last sign-off run's extracted figures and fails on a miss beyond 30 % (doc/proof.md) |
 | `make crossings JOBS=6` | Runs every bench at every crossing of process, supply ends, temperature ends and independent res and cap corners on the extracted netlist, outside CI, and writes `build/crossings/report.md` and `results.csv` |
