@@ -13,19 +13,24 @@ Itlp 0 vdd PWL(0 0 1.25n 0 13.75n {tlp_a} 101.25n {tlp_a} 113.75n 0)
 * extracted netlist inside the bench's time budget.
 *
 * The operating point comes from source stepping alone (noopiter, gminsteps=0),
-* which raises the supply from 0 V and so stays on the true branch. The kit's
-* poly resistor has a voltage coefficient that drives its body resistance to
-* zero and below at some 200 V across a 30 um piece, and both plain Newton
-* and gmin stepping settled on such a false point. At tt, 1.0 V, 125 C with
-* high res they put the inner nodes of R_delay at 213 to 639 V and d at
-* -1.13 V, with the clamp held on, and so did three mismatch samples at
-* fs_cold_high_passives even after 500 Newton iterations.
+* with x and d held at the rail while it is found, which sets the idle state
+* of every stage after them. The
+* kit's poly resistor has a voltage coefficient that drives its body
+* resistance to zero and below at some 200 V across a 30 um piece, and every
+* method settled on such a false point somewhere. Plain Newton and gmin
+* stepping put the inner nodes of R_delay at 213 to 639 V at tt, 1.0 V, 125 C
+* with high res, and source stepping alone put x at -6e13 V and d at 312 V at
+* fast_cold on one extraction of the layout, each with the clamp held on. The
+* held nodes are released at the first time point.
 .options method=gear reltol=1e-5 klu noopiter gminsteps=0
+.ic v(xdut.x)={vdd} v(xdut.d)={vdd}
 
 * The run starts from the operating point at power, without uic, so the
-* clamp is settled when the pulse arrives.
+* clamp is settled when the pulse arrives. A maximum step of 50 ns in place
+* of the 10 ns that the print step sets moved the release by 6 ns at
+* fs_cold_high_passives and cut the run by a third.
 .control
-tran 10n 12.11375u
+tran 10n 12.11375u 0 50n
 meas tran peak_v max v(vdd)
 
 let after_us = (time - 113.75n) * 1e6

@@ -6,4 +6,8 @@ Iload VDD VSS PWL(0 0
 + {fake_second_at} 0 {fake_second_at + 1n} {fake_second_amps}
 + {fake_second_at + 51n} {fake_second_amps} {fake_second_at + 52n} 0)
 Rgate gate VSS 1k
+
+* x and d, which the powered bench holds at the rail while it finds its operating point
+Rx VDD x 1k
+Rd VDD d 1k
 .ends

@@ -6,4 +6,8 @@ Rload VDD VSS {fake_load_ohms}
 * fraction crosses 0.5, whatever the rail does during the pulse.
 Bgate gate VSS V = v(VDD, VSS) * v(fraction, VSS)
 Vfraction fraction VSS PULSE(0 {fake_gate_high} {fake_gate_at} 1n 1n {fake_gate_width} {fake_gate_period})
+
+* x and d, which the powered bench holds at the rail while it finds its operating point
+Rx VDD x 1k
+Rd VDD d 1k
 .ends

@@ -8,4 +8,8 @@ Vfraction fraction VSS PWL(0 0 3u 0 3.001u 1 3.5u 1 3.501u 0)
 * the transient stops with a time step too small.
 Rstall stall VSS 1
 Bstall stall VSS V = time > {fake_stop_at} ? (v(stall, VSS) > 0.5 ? 0 : 1) : 0
+
+* x and d, which the powered bench holds at the rail while it finds its operating point
+Rx VDD x 1k
+Rd VDD d 1k
 .ends
