@@ -64,7 +64,11 @@ proc clamp::main {rows {x0 0}} {
     }
     set ny [expr {$ring_y0 + $ring + $gap}]
     set ny1 [expr {$ny + [tcl::mathfunc::max {*}$heights] + $gap + $ring}]
-    set tracks {{VDD hold stack} gate b a o1 done run d x}
+    # run lies three tracks from d. d climbs slowly through the whole timer, and
+    # beside it the 3.5 fF of run's track lifted run above a powered rail sagged
+    # to 0.79 V at -40 C, where the Schmitt stage runs below threshold, so the
+    # stage flipped late and the release at fs_cold_high_passives took 0.4 us more.
+    set tracks {{VDD hold stack} gate run b a o1 done d x}
     set pitch [u 0.8]
     set channel [expr {[u 1.6] + ([llength $tracks] - 1) * $pitch}]
     set ys [track_heights $tracks [expr {$ny1 + [u 0.8]}] $pitch]
