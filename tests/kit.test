@@ -111,6 +111,34 @@ foreach name {nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt} {
     } -result 1
 }
 
+# The V_th mismatch figures of the kit's global models file
+proc kit_mismatch {name} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp "\\msw_mm_vth0_sky130_fd_pr__${name}\\s*=\\s*(\\S+)" $text -> value]} {
+        error "kit.test: no V_th mismatch figure for $name in $path"
+    }
+    return $value
+}
+
+foreach name {nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt} {
+    test kit-mismatch-$name "the V_th mismatch figure of $name matches the kit" -body {
+        expr {[kit_mismatch $name] == [dict get $greenrail::kit::vth_mismatch $name]}
+    } -result 1
+}
+
+test kit-sigma-1 {V_th sigma of one 2 by 0.15 um NMOS and of four fingers, by hand} -body {
+    list [greenrail::kit::vth_sigma $nfet 2 0.15 1] [greenrail::kit::vth_sigma $nfet 2 0.15 4]
+} -match near -result {6.1272e-3 3.0636e-3}
+
+test kit-sigma-2 {a device without a mismatch figure, a garbled width and zero fingers fail} -body {
+    list [catch {greenrail::kit::vth_sigma sky130_fd_pr__cap_mim_m3_1 10 10 1} one] $one \
+        [catch {greenrail::kit::vth_sigma $nfet 2um 0.15 1} two] $two \
+        [catch {greenrail::kit::vth_sigma $pfet 4 0.18 0} three] $three
+} -result {1 {kit: sky130_fd_pr__cap_mim_m3_1 has no V_th mismatch figure} 1 {kit: nfet_01v8 has w = '2um', not a positive number} 1 {kit: pfet_01v8 has fingers = '0', not a positive number}}
+
 # Layers of the tech LEF text whose thickness or sheet resistance differs from ours
 proc metal_mismatches {text} {
     set mismatches {}

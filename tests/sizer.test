@@ -39,14 +39,16 @@ test sizer-idle-1 {the idle sum is every device off at idle, summed by hand} -bo
     expr {$sum / [dict get $figures idle sum]}
 } -match near -result 1.0
 
-# The window closes where the shortest on-time at the greatest R_delay C_delay
-# meets the row, so a row 1 % past that is refused and one 1 % short passes
+# The window closes where the shortest on-time at the greatest R_delay C_delay,
+# with the threshold low by mismatch, meets the row, so a row 1 % past that
+# is refused and one 1 % short passes
 test sizer-window-1 {a timer window just closed by a longer on-time row is refused, one just open passes} -body {
     set c_gate [dict get $figures gate_capacitance]
     set greatest [dict get $figures timer greatest]
     set shortest [tcl::mathfunc::min {*}[lmap end [greenrail::sizer::timer_corners] {
         lassign $end corner temp
-        expr {$greenrail::sizer::on_time_factor * [greenrail::sizer::on_time $sizes $corner $temp $c_gate $greatest]}
+        expr {$greenrail::sizer::on_time_factor * [greenrail::sizer::on_time $sizes $corner $temp $c_gate $greatest \
+            $greenrail::sizer::threshold_sigmas]}
     }]]
     set other $domain
     dict set other on_time_min_us [expr {$shortest * 1e6 * 1.01}]
@@ -182,6 +184,67 @@ proc ontime_ratios {corner process temp} {
     lappend ratios [expr {[dict get [greenrail::predict::at $domain $sizes $figures $corner] ontime.gate_on_us] * 1e-6 / $sum}]
     return [list [dict get $hand share] $ratios]
 }
+
+# Hand check of the threshold's mismatch sigma against ngspice. Forty copies
+# of the Schmitt stage, each with its own draw of the kit's mismatch at tt,
+# see d climb on a 0.8 V rail, near the sagged rail of the powered release.
+# The sizer's sum takes every device's V_th spread as a whole shift of the
+# threshold, so it must lie at or above the simulated sigma, and within twice it.
+proc trigger_spread {v copies} {
+    global sizes root
+    set folder [file join $root build test trigger_mismatch]
+    file mkdir $folder
+    set channel [open [file join $root tests cases trigger_mismatch.sp]]
+    set deck [read $channel]
+    close $channel
+    set lines {}
+    set measures {}
+    for {set copy 1} {$copy <= $copies} {incr copy} {
+        lappend lines "Xcopy$copy d rail run$copy stage"
+        lappend measures "meas tran up$copy when v(run$copy)=[expr {$v / 2.0}] fall=1" "echo threshold \$&up$copy"
+    }
+    set map [list @LIB@ [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] @V@ $v \
+        @TN_W@ [dict get $sizes trigger_n w] @TN_L@ [dict get $sizes trigger_n l] \
+        @TS_W@ [dict get $sizes trigger_series w] @TS_L@ [dict get $sizes trigger_series l] \
+        @TF_W@ [dict get $sizes trigger_feedback w] @TF_L@ [dict get $sizes trigger_feedback l] \
+        @TP_W@ [dict get $sizes trigger_p w] @TP_L@ [dict get $sizes trigger_p l] \
+        @COPIES@ [join $lines \n] @MEASURES@ [join $measures \n]]
+    set channel [open [file join $folder mismatch.sp] w]
+    puts $channel [string map $map $deck]
+    close $channel
+    set output [in_folder $folder {exec ngspice -b mismatch.sp 2>@1}]
+    set values {}
+    foreach {- time} [regexp -all -line -inline {^threshold\s+(\S+)$} $output] {
+        if {![string is double -strict $time]} {
+            error "trigger_spread: the threshold '$time' is not a number"
+        }
+        lappend values [expr {$v * $time / 20e-6}]
+    }
+    if {[llength $values] != $copies} {
+        error "trigger_spread: [llength $values] thresholds of $copies copies"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / $copies}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($copies - 1))}]
+}
+
+test sizer-sigma-1 {the threshold's sigma is the four devices' V_th sigmas in quadrature, by hand} -body {
+    set sum 0.0
+    foreach {key a} {trigger_n 3.356e-3 trigger_series 3.356e-3 trigger_p 5.856e-3 trigger_feedback 3.356e-3} {
+        set device [dict get $sizes $key]
+        set sum [expr {$sum + $a ** 2 / ([dict get $device w] * [dict get $device l] * [dict get $device fingers])}]
+    }
+    expr {[greenrail::sizer::trigger_sigma $sizes] / sqrt($sum)}
+} -match near -result 1.0
+
+test sizer-sigma-2 {the threshold's sigma bounds the simulated one at tt on a 0.8 V rail, within a factor of 2} -body {
+    set simulated [trigger_spread 0.8 40]
+    set estimate [greenrail::sizer::trigger_sigma $sizes]
+    list [expr {$estimate >= $simulated}] [expr {$estimate < 2.0 * $simulated}]
+} -result {1 1}
 
 test sizer-predict-ontime {each part of the on-time within 5 % of the hand figures and the whole within 2.5 %, at tt and fast_hot} -body {
     set result {}
@@ -672,11 +735,38 @@ test sizer-on-time-1 {the on-time grows with R C at both short ends} -body {
     }
 } -result {1 1}
 
-test sizer-window-2 {the chosen R C gives both ends about the same ratio of margin} -body {
+test sizer-window-2 {the chosen R C gives both ends about the same ratio of margin, each with the threshold moved by mismatch} -body {
     set ends [dict get $figures timer_ends]
-    set on [expr {$greenrail::sizer::on_time_factor * [tcl::mathfunc::min {*}[lmap row $ends {dict get $row on_time}]]}]
-    set release [expr {$greenrail::sizer::release_factor * [tcl::mathfunc::max {*}[lmap row $ends {dict get $row release}]]}]
+    set on [expr {$greenrail::sizer::on_time_factor * [tcl::mathfunc::min {*}[lmap row $ends {dict get $row on_time_early}]]}]
+    set release [expr {$greenrail::sizer::release_factor * [tcl::mathfunc::max {*}[lmap row $ends {dict get $row release_late}]]}]
     expr {abs(log($on / 1e-6) - log(5e-6 / $release)) < 0.01}
 } -result 1
+
+# A higher threshold ends the timer later in both states, by R C ln of the
+# ratio of what is left of the rail above it
+test sizer-shift-1 {the threshold moved up by mismatch lengthens the release and moved down shortens the on-time, by hand} -body {
+    set c_gate [dict get $figures gate_capacitance]
+    set sigma [greenrail::sizer::trigger_sigma $sizes]
+    set rc 0.8e-6
+    set row [greenrail::sizer::release_time $domain $sizes $total $c_gate $rc fs_cold_high_passives ""]
+    set late [greenrail::sizer::release_time $domain $sizes $total $c_gate $rc fs_cold_high_passives "" 3.0]
+    set v [dict get $row v_on]
+    set threshold [dict get $row threshold]
+    set spread [greenrail::sizer::delay_spread fs_cold_high_passives ""]
+    set scale [greenrail::sizer::delay_load $sizes fs_cold_high_passives]
+    set hand [expr {$rc * $spread * $scale * log(($v - $threshold) / ($v - $threshold - 3.0 * $sigma))}]
+    set on [greenrail::sizer::on_time $sizes fast_hot "" $c_gate $rc]
+    set early [greenrail::sizer::on_time $sizes fast_hot "" $c_gate $rc 3.0]
+    list [format %.3f [expr {([dict get $late total] - [dict get $row total]) / $hand}]] \
+        [expr {[dict get $late threshold] > $threshold}] [expr {$early < $on}]
+} -result {1.000 1 1}
+
+test sizer-shift-2 {a threshold moved to the rail fails, and a garbled shift fails} -body {
+    set v [dict get $figures release slow_cold v_on]
+    set threshold [greenrail::sizer::trigger_point $sizes slow_cold $v]
+    list [catch {greenrail::sizer::stages $sizes slow_cold $v 1.5 2e-6 [expr {$v - $threshold}]} message] \
+        [string match "*is not below a*" $message] \
+        [catch {greenrail::sizer::stages $sizes slow_cold $v 1.5 2e-6 3mV} message] $message
+} -result {1 1 1 {sizer: stages: shift '3mV' is not a number}}
 
 cleanupTests

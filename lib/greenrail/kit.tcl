@@ -40,6 +40,16 @@ namespace eval greenrail::kit {
     # Diffusion contact (licon) in Ohm a cut, from the extract section of
     # $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (ndc 185000 mOhm)
     variable licon_ohm 185.0
+
+    # Mismatch of V_th, sigma times the square root of the gate area (V um),
+    # from the sw_mm_vth0 lines of
+    # $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+    variable vth_mismatch {
+        nfet_01v8 3.356e-3
+        nfet_01v8_lvt 5.456e-3
+        pfet_01v8 5.856e-3
+        pfet_01v8_lvt 1.089e-2
+    }
 }
 
 # Short device name without the kit prefix
@@ -125,4 +135,20 @@ proc greenrail::kit::metal {layer field} {
 proc greenrail::kit::metal_layers {} {
     variable metals
     return [dict keys $metals]
+}
+
+# Mismatch sigma of V_th (V) for a MOS of fingers of w by l um, as the kit
+# scales it by the whole gate area
+proc greenrail::kit::vth_sigma {model w l fingers} {
+    variable vth_mismatch
+    set name [short $model]
+    if {![dict exists $vth_mismatch $name]} {
+        error "kit: $model has no V_th mismatch figure"
+    }
+    foreach value [list $w $l $fingers] label {w l fingers} {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "kit: $name has $label = '$value', not a positive number"
+        }
+    }
+    return [expr {[dict get $vth_mismatch $name] / sqrt($w * $l * $fingers)}]
 }

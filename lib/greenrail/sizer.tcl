@@ -40,6 +40,11 @@ namespace eval greenrail::sizer {
     # by a little less than it was off.
     variable on_time_factor 1.2
     variable release_factor 1.1
+    # Each end of the window is taken with the Schmitt stage's rising threshold
+    # moved this many of its mismatch sigmas against it, down for the on-time
+    # and up for the release. At fs_cold_high_passives the release moved by
+    # 0.16 us a sigma over 30 samples, on a nominal room of only 0.25 us.
+    variable threshold_sigmas 3.0
     # Junction drop that catches d below VSS after a powered pulse, at 27 C, and its slope
     variable junction_v 0.7
     variable junction_slope -2e-3
@@ -944,6 +949,20 @@ proc greenrail::sizer::trigger_point {sizes corner {supply {}} {direction rise}}
         $parts $corner $direction $supply]
 }
 
+# Mismatch sigma of the Schmitt stage's rising threshold on d. We take the V_th
+# spread of each of its four devices as a whole shift of the threshold and add
+# them in quadrature, which bounds what ngspice gives over the kit's mismatch.
+proc greenrail::sizer::trigger_sigma {sizes} {
+    set sum 0.0
+    foreach key {trigger_n trigger_series trigger_p trigger_feedback} {
+        set device [dict get $sizes $key]
+        set sigma [greenrail::kit::vth_sigma [dict get $device model] [dict get $device w] \
+            [dict get $device l] [dict get $device fingers]]
+        set sum [expr {$sum + $sigma * $sigma}]
+    }
+    return [expr {sqrt($sum)}]
+}
+
 # Trip voltage VDD - v(x) of the detector and of the NAND's input on x, with x
 # held at the old supply x_old and, for the NAND, d at the rail
 proc greenrail::sizer::detector_trip {sizes corner x_old} {
@@ -1304,17 +1323,20 @@ proc greenrail::sizer::done_node {sizes corner} {
 }
 
 # Times from the start of d's climb, for R_delay C_delay rc with d starting v_p
-# below a rail of v: d reaches the Schmitt stage's rising threshold, buffer_p
-# lifts done, the stack pulls a down through half the rail and inv_p lifts b
-# through half of it. Once run falls the stage is regenerative, so each later
-# node is taken as a step at its own drive.
-proc greenrail::sizer::stages {sizes corner v v_p rc} {
+# below a rail of v: d reaches the Schmitt stage's rising threshold, moved by
+# shift volts, buffer_p lifts done, the stack pulls a down through half the
+# rail and inv_p lifts b through half of it. Once run falls the stage is
+# regenerative, so each later node is taken as a step at its own drive.
+proc greenrail::sizer::stages {sizes corner v v_p rc {shift 0.0}} {
     foreach {name value} [list v $v v_p $v_p rc $rc] {
         if {![string is double -strict $value] || $value <= 0} {
             error "sizer: stages: $name '$value' is not a positive number"
         }
     }
-    set threshold [trigger_point $sizes $corner $v]
+    if {![string is double -strict $shift]} {
+        error "sizer: stages: shift '$shift' is not a number"
+    }
+    set threshold [expr {[trigger_point $sizes $corner $v] + $shift}]
     if {$threshold >= $v} {
         error [format "sizer: the Schmitt stage's threshold %.3f V is not below a %.3f V rail at %s" $threshold $v $corner]
     }
@@ -1395,8 +1417,9 @@ proc greenrail::sizer::rail_at {corner total gate density} {
 
 # On-time at a corner for R_delay C_delay of rc at tt: detection, then d
 # climbing from VSS on a stiff rail until b has risen, then the gate's fall to
-# half the rail through the pull-down
-proc greenrail::sizer::on_time {sizes corner temp c_gate rc} {
+# half the rail through the pull-down. With sigmas, the Schmitt stage's rising
+# threshold sits that many of its mismatch sigmas low, which ends the timer early.
+proc greenrail::sizer::on_time {sizes corner temp c_gate rc {sigmas 0.0}} {
     variable end_cache
     set supply [vdd $corner]
     set key [list $sizes $corner $temp $c_gate]
@@ -1407,7 +1430,8 @@ proc greenrail::sizer::on_time {sizes corner temp c_gate rc} {
         set end_cache($key) [list [expr {$t_detect + $fall}] [expr {[delay_spread $corner $temp] * [delay_load $sizes $corner]}]]
     }
     lassign $end_cache($key) fixed scale
-    set timer [stages $sizes $corner $supply $supply [expr {$rc * $scale}]]
+    set shift [expr {-$sigmas * [trigger_sigma $sizes]}]
+    set timer [stages $sizes $corner $supply $supply [expr {$rc * $scale}] $shift]
     return [expr {$fixed + [dict get $timer b]}]
 }
 
@@ -1429,7 +1453,9 @@ proc greenrail::sizer::timer_corners {} {
 # NAND and inv_p have switched, then the gate falls until the discharge device
 # carries the settle current. The extracted netlist charged C_delay to 1.44 V
 # of the 1.63 V bound at slow_cold, the schematic to 1.12 V, so we take the bound.
-proc greenrail::sizer::release_time {domain sizes total c_gate rc corner temp} {
+# With sigmas, the Schmitt stage's rising threshold sits that many of its
+# mismatch sigmas high, which ends the timer late.
+proc greenrail::sizer::release_time {domain sizes total c_gate rc corner temp {sigmas 0.0}} {
     variable release_cache
 
     # The rails and the gate's fall do not depend on rc, and the timer
@@ -1444,7 +1470,7 @@ proc greenrail::sizer::release_time {domain sizes total c_gate rc corner temp} {
     }
     lassign $release_cache($key) v_on v_p spread gate
     set rc_corner [expr {$rc * $spread}]
-    set timer [stages $sizes $corner $v_on $v_p $rc_corner]
+    set timer [stages $sizes $corner $v_on $v_p $rc_corner [expr {$sigmas * [trigger_sigma $sizes]}]]
     set t_a [dict get $timer a]
     set t_b [expr {[dict get $timer b] - $t_a}]
     return [dict create total [expr {[dict get $timer b] + [dict get $gate fall]}] a $t_a b $t_b \
@@ -1461,43 +1487,51 @@ proc greenrail::sizer::delay_spread {corner temp} {
     return [expr {[resistor $probe_r $corner $temp] * [capacitor $probe_c $corner] / $tt_value}]
 }
 
-# Longest release over every timer corner for rc
-proc greenrail::sizer::longest_release {domain sizes total c_gate rc} {
+# Longest release over every timer corner for rc, with the threshold sigmas high
+proc greenrail::sizer::longest_release {domain sizes total c_gate rc {sigmas 0.0}} {
     set rows [lmap end [timer_corners] {
         lassign $end corner temp
-        dict create corner $corner temp $temp total [dict get [release_time $domain $sizes $total $c_gate $rc $corner $temp] total]
+        dict create corner $corner temp $temp \
+            total [dict get [release_time $domain $sizes $total $c_gate $rc $corner $temp $sigmas] total]
     }]
     return [dict get [greenrail::pick::greatest $rows total] total]
 }
 
-# Window of R_delay C_delay at tt: the on-time and the release at every timer corner
+# Window of R_delay C_delay at tt: the on-time and the release at every timer
+# corner, each with the Schmitt stage's threshold moved against it by mismatch
 proc greenrail::sizer::timer_window {domain sizes total c_gate} {
     variable on_time_factor
     variable release_factor
+    variable threshold_sigmas
     set shorts [lmap end [timer_corners] {
         lassign $end corner temp
-        list ::apply {{factor sizes corner temp c_gate rc} {
-            expr {$factor * [greenrail::sizer::on_time $sizes $corner $temp $c_gate $rc]}
-        }} $on_time_factor $sizes $corner $temp $c_gate
+        list ::apply {{factor sizes corner temp c_gate sigmas rc} {
+            expr {$factor * [greenrail::sizer::on_time $sizes $corner $temp $c_gate $rc $sigmas]}
+        }} $on_time_factor $sizes $corner $temp $c_gate $threshold_sigmas
     }]
-    set release [list ::apply {{factor domain sizes total c_gate rc} {
-        expr {$factor * [greenrail::sizer::longest_release $domain $sizes $total $c_gate $rc]}
-    }} $release_factor $domain $sizes $total $c_gate]
+    set release [list ::apply {{factor domain sizes total c_gate sigmas rc} {
+        expr {$factor * [greenrail::sizer::longest_release $domain $sizes $total $c_gate $rc $sigmas]}
+    }} $release_factor $domain $sizes $total $c_gate $threshold_sigmas]
     lassign [greenrail::timer::window [expr {[dict get $domain on_time_min_us] * 1e-6}] \
         [expr {[dict get $domain settle_max_us] * 1e-6}] $shorts $release] least greatest centre
     return [dict create least $least greatest $greatest centre $centre]
 }
 
 # On-time and release of the chosen R_delay C_delay at every timer corner, as
-# rows of corner, temp (empty as ngspice simulates the kit), on_time and release
+# rows of corner, temp (empty as ngspice simulates the kit), on_time and
+# release, and both again with the threshold moved by mismatch as the window takes them
 proc greenrail::sizer::timer_ends {domain sizes total c_gate} {
+    variable threshold_sigmas
     set rc_tt [expr {[resistor [dict get $sizes r_delay] tt ""] * [capacitor [dict get $sizes c_delay] tt]}]
     set rows {}
     foreach end [timer_corners] {
         lassign $end corner temp
         set release [release_time $domain $sizes $total $c_gate $rc_tt $corner $temp]
+        set late [release_time $domain $sizes $total $c_gate $rc_tt $corner $temp $threshold_sigmas]
         lappend rows [dict create corner $corner temp $temp on_time [on_time $sizes $corner $temp $c_gate $rc_tt] \
-            release [dict get $release total] release_parts $release]
+            release [dict get $release total] release_parts $release \
+            on_time_early [on_time $sizes $corner $temp $c_gate $rc_tt $threshold_sigmas] \
+            release_late [dict get $late total]]
     }
     return $rows
 }
