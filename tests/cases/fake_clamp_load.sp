@@ -4,7 +4,7 @@ Iload VDD VSS PWL(0 {fake_start_amps} {fake_drop_at} {fake_start_amps}
 + {fake_drop_at + 1n} {fake_end_amps})
 Rgate gate VSS 1k
 
-* x and d, which the powered bench holds at the rail while it finds its operating point
+* x and d, which the trip and powered benches hold at the rail while they find their operating point
 Rx VDD x 1k
 Rd VDD d 1k
 .ends

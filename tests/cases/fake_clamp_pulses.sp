@@ -7,7 +7,7 @@ Iload VDD VSS PWL(0 0
 + {fake_second_at + 51n} {fake_second_amps} {fake_second_at + 52n} 0)
 Rgate gate VSS 1k
 
-* x and d, which the powered bench holds at the rail while it finds its operating point
+* x and d, which the trip and powered benches hold at the rail while they find their operating point
 Rx VDD x 1k
 Rd VDD d 1k
 .ends

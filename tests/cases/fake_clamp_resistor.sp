@@ -3,7 +3,7 @@
 Rclamp VDD VSS {fake_ohms}
 Bgate gate VSS V = v(VDD, VSS) - {fake_gate_offset}
 
-* x and d, which the powered bench holds at the rail while it finds its operating point
+* x and d, which the trip and powered benches hold at the rail while they find their operating point
 Rx VDD x 1k
 Rd VDD d 1k
 .ends

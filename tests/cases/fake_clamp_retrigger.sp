@@ -7,7 +7,7 @@ Rload VDD VSS {fake_load_ohms}
 Bgate gate VSS V = v(VDD, VSS) * v(fraction, VSS)
 Vfraction fraction VSS PULSE(0 {fake_gate_high} {fake_gate_at} 1n 1n {fake_gate_width} {fake_gate_period})
 
-* x and d, which the powered bench holds at the rail while it finds its operating point
+* x and d, which the trip and powered benches hold at the rail while they find their operating point
 Rx VDD x 1k
 Rd VDD d 1k
 .ends

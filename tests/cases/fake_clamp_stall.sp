@@ -9,7 +9,7 @@ Vfraction fraction VSS PWL(0 0 3u 0 3.001u 1 3.5u 1 3.501u 0)
 Rstall stall VSS 1
 Bstall stall VSS V = time > {fake_stop_at} ? (v(stall, VSS) > 0.5 ? 0 : 1) : 0
 
-* x and d, which the powered bench holds at the rail while it finds its operating point
+* x and d, which the trip and powered benches hold at the rail while they find their operating point
 Rx VDD x 1k
 Rd VDD d 1k
 .ends

@@ -15,4 +15,8 @@ Cheld held VSS 1p
 Rheld held VSS 1g
 
 Bgate gate VSS V = v(VDD, VSS) * {fake_gate_high} * v(held, VSS)
+
+* x and d, which the trip and powered benches hold at the rail while they find their operating point
+Rx VDD x 1k
+Rd VDD d 1k
 .ends
