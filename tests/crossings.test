@@ -56,7 +56,7 @@ test crossings-config-1 {the block's configuration and its limits read whole} -b
         [llength [dict get $config rows]] [dict get $config cell] \
         [greenrail::crossings::ends $config] \
         [lmap row [greenrail::crossings::study_rows $config] {dict get $row name}]
-} -result {10 {tlp leak vftlp hbm ontime powered trip ramp} 16 clamp_lv {vdd {1.0 1.95} temp {-40 125}} {tlp_peak vftlp_peak gate_on_time ramp_current powered_settle leakage leakage_stretch hbm_peak powered_peak tlp_plateau powered_retriggers}}
+} -result {10 {tlp leak vftlp hbm ontime powered trip ramp} 17 clamp_lv {vdd {1.0 1.95} temp {-40 125}} {tlp_peak vftlp_peak gate_on_time ramp_current powered_settle leakage leakage_stretch hbm_peak powered_peak tlp_plateau powered_retriggers}}
 
 test crossings-config-2 {a row keeps its limits, stretch, samples and at} -body {
     set config [greenrail::crossings::load_config $root $config_path]
@@ -439,7 +439,7 @@ test crossings-report-1 {the report gives each row's worst and margin, the break
     set lines [split $text \n]
     list [lsearch -inline $lines {| ramp_current *}] [lsearch -inline $lines {| ramp_current | fs*}] \
         [lsearch -all -inline $lines {- *}]
-} -result {{| ramp_current | `ramp.peak_ma` | <= 1.0 mA | 9.9 | -8.9 mA | fs_125c_res_high_cap_high | 2 | 1 |} {| ramp_current | fs_125c_res_high_cap_high | 9.90 | -8.9 mA |} {{- Mismatch rows `tlp_peak_mismatch`, `ramp_current_mismatch`, `ramp_current_mismatch_worst`, `trip_step_mismatch` carry samples, so signoff runs them and the study does not.} {- Row `area` is a figure of the layout (`clamp_lv.area_um2`), which no bench prints.} {- The decks of `ramp` never use vdd, so the supply does not bear on them, and each ran once for each process, temperature, res and cap, with no vdd in results.csv.} {- `leak` ran only at 1.95 V, 125 C, where every one of its rows is set by `at`.} {- Benches `tlp`, `vftlp`, `hbm`, `ontime`, `powered`, `trip` were not run (-benches), nor were their rows judged.}}}
+} -result {{| ramp_current | `ramp.peak_ma` | <= 1.0 mA | 9.9 | -8.9 mA | fs_125c_res_high_cap_high | 2 | 1 |} {| ramp_current | fs_125c_res_high_cap_high | 9.90 | -8.9 mA |} {{- Mismatch rows `tlp_peak_mismatch`, `ramp_current_mismatch`, `ramp_current_mismatch_worst`, `trip_step_mismatch`, `powered_settle_mismatch` carry samples, so signoff runs them and the study does not.} {- Row `area` is a figure of the layout (`clamp_lv.area_um2`), which no bench prints.} {- The decks of `ramp` never use vdd, so the supply does not bear on them, and each ran once for each process, temperature, res and cap, with no vdd in results.csv.} {- `leak` ran only at 1.95 V, 125 C, where every one of its rows is set by `at`.} {- Benches `tlp`, `vftlp`, `hbm`, `ontime`, `powered`, `trip` were not run (-benches), nor were their rows judged.}}}
 
 # Command line
 

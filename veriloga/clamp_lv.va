@@ -2,10 +2,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module clamp_lv_va(VDD, VSS, gate);
-    inout VDD, VSS, gate;
-    electrical VDD, VSS, gate;
-    electrical x, o1, d, done, a, source;
+module clamp_lv_va(VDD, VSS, gate, x, d);
+    inout VDD, VSS, gate, x, d;
+    electrical VDD, VSS, gate, x, d;
+    electrical o1, done, a, source;
 
     // Every design parameter defaults outside its range, so that an
     // instance without the generated model card stops at setup

@@ -37,6 +37,7 @@ namespace eval compare {
         ramp_current_mismatch       "mismatch samples, and the model has no mismatch"
         ramp_current_mismatch_worst "mismatch samples, and the model has no mismatch"
         trip_step_mismatch          "mismatch samples, and the model has no mismatch"
+        powered_settle_mismatch     "mismatch samples, and the model has no mismatch"
         leakage_stretch             "the leakage row's figure against a tighter limit"
         area                        "a layout figure"
     }

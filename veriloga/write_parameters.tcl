@@ -483,7 +483,8 @@ proc model::corner_parameters {domain sizes corner leak_tc} {
 }
 
 # The library text: one section a corner, each with the model card and the
-# wrapper that exposes the gate to the benches' probe
+# wrapper that exposes the gate to the benches' probe, and x and d to the
+# powered and trip benches, which hold them at the rail for the operating point
 proc model::library {domain block sizes} {
     variable generator
     variable module
@@ -499,7 +500,7 @@ proc model::library {domain block sizes} {
         dict for {name value} $p {
             lappend lines [format "+ %s=%.6g" $name $value]
         }
-        lappend lines "+ )" ".subckt $block VDD VSS" "Nclamp VDD VSS gate $card" ".ends $block" ".endl $corner"
+        lappend lines "+ )" ".subckt $block VDD VSS" "Nclamp VDD VSS gate x d $card" ".ends $block" ".endl $corner"
     }
     return "[join $lines \n]\n"
 }

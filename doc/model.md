@@ -4,7 +4,7 @@
 
 ## What it models
 
-The model has the block's two ports and the gate of the discharge device, and six internal nodes.
+The model has the block's two ports, the gate of the discharge device, `x` and `d`, and four internal nodes.
 
 | Part | In the model |
 |---|---|
@@ -26,6 +26,7 @@ The switch, detect_p, detect_n, the pull-up and the pull-down each follow the sa
 | `VDD` | the protected rail |
 | `VSS` | its ground |
 | `gate` | gate of the discharge device, brought out so that the benches' probe `v(xdut.gate)` works |
+| `x`, `d` | the detector's and the timer's nodes, brought out so that the powered and trip benches can hold them at the rail while they find the operating point |
 
 ## Parameters
 
