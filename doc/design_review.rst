@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table follows Design review of the clamp_lv plan, sections Serious findings and Minor findings, and rows R15 to R24 of its section Review of the first sign-off and the changed plan. The last row, ``powered_retriggers``, is a row of our own. Each row names the case that fails, how serious it is, what the design does about it, and the tests or rows that cover it. Where a covering check is not built yet, the row names its item in ``signoff/pending``.
+This table follows Design review of the clamp_lv plan, sections Serious findings and Minor findings, rows R15 to R24 of its section Review of the first sign-off and the changed plan, and row R29 of its section Review of the third landing. The last row, ``powered_retriggers``, is a row of our own. Each row names the case that fails, how serious it is, what the design does about it, and the tests or rows that cover it. Where a covering check is not built yet, the row names its item in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ This table follows Design review of the clamp_lv plan, sections Serious findings
    * - R1
      - The timer window does not close. With the switching point on ``d`` at half the rail, the on-time at ``fast_hot`` and the release at ``slow_cold`` cannot both be met by one R_delay C_delay.
      - serious
-     - The switching point on ``d`` was not moved to 0.8 of the rail. The sizer gives 0.44 to 0.70 of the rail over the five locked corners, and the runs on the extracted netlist give 0.49 to 0.54. The window was closed instead by the sizer's stage model, which follows the NAND and ``inv_p`` as ``d`` climbs in both end states, and by R_delay C_delay re-centred between the window's ends, with and without the kit's resistor TC. At tt the window is 1.367 to 1.395 us, and the sizer refuses an empty one. The timer end stays an open item, listed under ``greenrail:study:crossings`` in ``signoff/pending``.
+     - The switching point on ``d`` was not moved to 0.8 of the rail. The sizer gives 0.44 to 0.70 of the rail over the five locked corners, and the runs on the extracted netlist give 0.49 to 0.54. The window was closed instead by the sizer's stage model, which follows the NAND and ``inv_p`` as ``d`` climbs in both end states, and by R_delay C_delay re-centred between the window's ends, with and without the kit's resistor TC. At tt the window is 0.808 to 0.819 us, and the sizer refuses an empty one. The timer end stays an open item, listed under ``greenrail:study:crossings`` in ``signoff/pending``.
      - timer-window-1 to timer-window-7, sizer-window-1, sizer-window-2 and sizer-stages-1 to sizer-stages-4, and the ``gate_on_time`` and ``powered_settle`` rows at every corner.
    * - R2
      - The powered clamp either misses the pulse or re-triggers itself for as long as the supply is on.
@@ -132,6 +132,11 @@ This table follows Design review of the clamp_lv plan, sections Serious findings
      - serious
      - The sizer prints the discharge device's V_ds (4.00 V at the row's limit, 3.39 V at its own peak) and current density (0.505 mA/um) at the very fast TLP peak. Neither the references nor a search gave a published snapback trigger for a thin-oxide NMOS of this node, so the figure stands unjudged.
      - safe_area-hand-2, safe_area-judge-1 and safe_area-judge-3, and ``greenrail:check:safe_area`` in ``signoff/pending``.
+   * - R29
+     - The powered release passed 5 us in 5 of 30 mismatch samples at ``fs_cold_high_passives``.
+     - serious
+     - run's track moved away from ``d``, and the timer window takes each end 3 threshold sigmas out.
+     - ``powered_settle_mismatch``, sizer-sigma-1, sizer-sigma-2 and sizer-shift-1.
    * - ``powered_retriggers``
      - Every locked corner at 1.95 V has low passives, so re-triggering with typical or high passives at 1.95 V is never signed off.
      - serious
