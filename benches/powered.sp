@@ -26,11 +26,13 @@ Itlp 0 vdd PWL(0 0 1.25n 0 13.75n {tlp_a} 101.25n {tlp_a} 113.75n 0)
 .ic v(xdut.x)={vdd} v(xdut.d)={vdd}
 
 * The run starts from the operating point at power, without uic, so the
-* clamp is settled when the pulse arrives. A maximum step of 50 ns in place
-* of the 10 ns that the print step sets moved the release by 6 ns at
-* fs_cold_high_passives and cut the run by a third.
+* clamp is settled when the pulse arrives. Keep the maximum step at the 10 ns
+* that the print step sets. With 50 ns one mismatch sample of 30 at
+* fs_cold_high_passives jumped to a false point of the poly resistor in the
+* middle of the release, d at 167 V and the clamp held on, and the same
+* sample settled in 4.103 us with 10 ns.
 .control
-tran 10n 12.11375u 0 50n
+tran 10n 12.11375u
 meas tran peak_v max v(vdd)
 
 let after_us = (time - 113.75n) * 1e6

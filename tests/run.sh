@@ -59,20 +59,11 @@ own_check() {
 
 total_start=$SECONDS
 
-# Unit tests count case by case, and a runner that prints no count is a failure
-start=$SECONDS
-echo "== unit"
-tclsh tests/all.tcl 2>&1 | tee "$log/unit.txt"
-counts=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log/unit.txt" | tail -n 1)
-if [ -n "$counts" ]; then
-    passed=$((passed + ${counts%% passed*}))
-    missed=${counts#*, }
-    failed=$((failed + ${missed%% failed}))
-else
-    failed=$((failed + 1))
-    echo "unit: the runner printed no count"
-fi
-echo "== unit: done in $((SECONDS - start)) s"
+# The unit tests run on one core beside the build and the sign-off, which
+# would otherwise leave the second core of a two-core machine idle for them
+unit_start=$SECONDS
+tclsh tests/all.tcl > "$log/unit.txt" 2>&1 &
+unit_pid=$!
 
 stage build make all
 own_check greenrail:check:guard_ring guard_ring make check-ring
@@ -80,6 +71,27 @@ own_check greenrail:check:current_density current_density make check-straps
 stage signoff signoff_run
 own_check greenrail:proof:prediction proof make proof
 own_check greenrail:views:verilog_a model make model-compare
+
+# Unit tests count case by case, and a runner that prints no count, or one
+# that exits with an error, is a failure
+echo "== unit"
+unit_status=0
+wait "$unit_pid" || unit_status=$?
+cat "$log/unit.txt"
+counts=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log/unit.txt" | tail -n 1)
+if [ -n "$counts" ]; then
+    passed=$((passed + ${counts%% passed*}))
+    missed=${counts#*, }
+    failed=$((failed + ${missed%% failed}))
+    if [ "$unit_status" -ne 0 ] && [ "${missed%% failed}" -eq 0 ]; then
+        failed=$((failed + 1))
+        echo "unit: the runner counted no failure but exited with status $unit_status"
+    fi
+else
+    failed=$((failed + 1))
+    echo "unit: the runner printed no count"
+fi
+echo "== unit: done $((SECONDS - unit_start)) s after the start, with exit status $unit_status"
 
 echo "== open items (signoff/pending)"
 grep -v -E '^\s*(#|$)' signoff/pending

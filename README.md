@@ -9,7 +9,7 @@ On a fresh machine these two commands do all the set-up.
 | Command | What it does |
 |---|---|
 | `make` | Sizes the default domain (`lv`), writes the schematic and netlist, draws the layout and LEF, and compiles the behavioural model with its parameters, all into `build/clamp_lv/` |
-| `make test` | Runs the unit tests, builds everything from source, runs our guard-ring and current-density checks on the built layout, runs `signoff run signoff/clamp_lv.toml` and then the proof of the predictions and the behavioural model's comparison on its report, prints the open items in `signoff/pending`, and ends with a line `N passed, N failed` |
+| `make test` | Runs the unit tests on one core beside the rest: builds everything from source, runs our guard-ring and current-density checks on the built layout, runs `signoff run signoff/clamp_lv.toml` and then the proof of the predictions and the behavioural model's comparison on its report, prints the open items in `signoff/pending`, and ends with a line `N passed, N failed` |
 
 Other targets serve the design work.
 
