@@ -61,8 +61,12 @@ total_start=$SECONDS
 
 # The unit tests run on one core beside the build and the sign-off, which
 # would otherwise leave the second core of a two-core machine idle for them
-unit_start=$SECONDS
-tclsh tests/all.tcl > "$log/unit.txt" 2>&1 &
+rm -f "$log/unit.status"
+(
+    start=$SECONDS
+    tclsh tests/all.tcl > "$log/unit.txt" 2>&1
+    echo "$? $((SECONDS - start))" > "$log/unit.status"
+) &
 unit_pid=$!
 
 stage build make all
@@ -75,15 +79,17 @@ own_check greenrail:views:verilog_a model make model-compare
 # Unit tests count case by case, and a runner that prints no count, or one
 # that exits with an error, is a failure
 echo "== unit"
-unit_status=0
-wait "$unit_pid" || unit_status=$?
+wait "$unit_pid"
+unit_status=missing
+unit_time=unknown
+[ -f "$log/unit.status" ] && read -r unit_status unit_time < "$log/unit.status"
 cat "$log/unit.txt"
 counts=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log/unit.txt" | tail -n 1)
 if [ -n "$counts" ]; then
     passed=$((passed + ${counts%% passed*}))
     missed=${counts#*, }
     failed=$((failed + ${missed%% failed}))
-    if [ "$unit_status" -ne 0 ] && [ "${missed%% failed}" -eq 0 ]; then
+    if [ "$unit_status" != 0 ] && [ "${missed%% failed}" -eq 0 ]; then
         failed=$((failed + 1))
         echo "unit: the runner counted no failure but exited with status $unit_status"
     fi
@@ -91,7 +97,7 @@ else
     failed=$((failed + 1))
     echo "unit: the runner printed no count"
 fi
-echo "== unit: done $((SECONDS - unit_start)) s after the start, with exit status $unit_status"
+echo "== unit: done in $unit_time s, with exit status $unit_status"
 
 echo "== open items (signoff/pending)"
 grep -v -E '^\s*(#|$)' signoff/pending
