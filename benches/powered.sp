@@ -14,14 +14,14 @@ Itlp 0 vdd PWL(0 0 1.25n 0 13.75n {tlp_a} 101.25n {tlp_a} 113.75n 0)
 *
 * The operating point comes from source stepping alone (noopiter, gminsteps=0),
 * with x and d held at the rail while it is found, which sets the idle state
-* of every stage after them. The
-* kit's poly resistor has a voltage coefficient that drives its body
-* resistance to zero and below at some 200 V across a 30 um piece, and every
-* method settled on such a false point somewhere. Plain Newton and gmin
-* stepping put the inner nodes of R_delay at 213 to 639 V at tt, 1.0 V, 125 C
-* with high res, and source stepping alone put x at -6e13 V and d at 312 V at
-* fast_cold on one extraction of the layout, each with the clamp held on. The
-* held nodes are released at the first time point.
+* of every stage after them. The held nodes are released at the first time
+* point. The kit's poly resistor has a voltage coefficient that drives its
+* body resistance to zero and below at some 200 V across a 30 um piece, and
+* every method without the held nodes settled on such a false point
+* somewhere, with the clamp held on. Plain Newton and gmin stepping put the
+* inner nodes of R_delay at 213 to 639 V at tt, 1.0 V, 125 C with high res,
+* and source stepping alone put x at -6e13 V and d at 312 V at fast_cold on
+* one extraction of the layout.
 .options method=gear reltol=1e-5 klu noopiter gminsteps=0
 .ic v(xdut.x)={vdd} v(xdut.d)={vdd}
 

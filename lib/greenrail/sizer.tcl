@@ -42,8 +42,8 @@ namespace eval greenrail::sizer {
     variable release_factor 1.1
     # Each end of the window is taken with the Schmitt stage's rising threshold
     # moved this many of its mismatch sigmas against it, down for the on-time
-    # and up for the release. At fs_cold_high_passives the release moved by
-    # 0.16 us a sigma over 30 samples, on a nominal room of only 0.25 us.
+    # and up for the release. On a sagged rail the threshold sits within 0.1 V
+    # of the rail, so a few millivolts of it move the release by 0.1 us.
     variable threshold_sigmas 3.0
     # Junction drop that catches d below VSS after a powered pulse, at 27 C, and its slope
     variable junction_v 0.7
