@@ -1,10 +1,28 @@
 # Bench times
 
-The figures below are from the decks and the 326-finger design of 00:52 UTC. Since then `ramp` steps at 5 ns, `ontime` ends at 5 us, `vftlp` at 11 ns and `hbm` at 200 ns, and the design has 396 fingers. The stage times of the later two-core CI run are in Corner crossings of clamp_lv, section CI time. The `trip` bench, added after both, took 21 to 27 s a run on one core at the ten configured corners of that design, with 11 trials a run before its bracket was halved twice more.
+## Cost of each bench in CI
+
+The wall time of every run of the rows, from its run folder of `build/signoff/clamp_lv/spec`, in two pinned two-core clean-clone CI runs on 2026-12-24, two runs at a time. The first is the landed design, the second the present one, with the 20 samples of `powered_settle_mismatch`, `tlp` at reltol=1e-4, `ramp` at a 20 ns maximum step and the trip search's operating point found with `x` and `d` held at the rail. Corner crossings of clamp_lv, section CI time, gives the stage times of both.
+
+| Bench | 15:22 UTC, runs | Sum | Mean | 18:51 UTC, runs | Sum | Mean |
+|---|---|---|---|---|---|---|
+| `trip` | 30 | 1786 s | 59 s | 30 | 1046 s | 34 s |
+| `powered` | 10 | 471 s | 47 s | 30 | 1461 s | 48 s |
+| `tlp` | 40 | 980 s | 24 s | 40 | 736 s | 18 s |
+| `ramp` | 70 | 1014 s | 14 s | 70 | 593 s | 8 s |
+| `ontime` | 10 | 349 s | 34 s | 10 | 292 s | 29 s |
+| `vftlp` | 10 | 279 s | 27 s | 10 | 245 s | 24 s |
+| `hbm` | 10 | 188 s | 18 s | 10 | 192 s | 19 s |
+| `leak` | 10 | 78 s | 7 s | 10 | 82 s | 8 s |
+| all | 200 | 5145 s | | 210 | 4647 s | |
+
+## Earlier one-core timing
+
+The figures below are from the decks and the 326-finger design of 00:52 UTC on 2026-12-23. Since then `ramp` steps at 5 ns, `ontime` ends at 5 us, `vftlp` at 11 ns and `hbm` at 200 ns, and the design has 396 fingers. The stage times of the later two-core CI runs are in Corner crossings of clamp_lv, section CI time. The `trip` bench, added after both, took 21 to 27 s a run on one core at the ten configured corners of that design, with 11 trials a run before its bracket was halved twice more.
 
 Each bench in `benches/` is one ngspice run per corner on the extracted netlist of `clamp_lv`, and the `tlp` and `ramp` rows add 30 mismatch samples each at tt. greenrail-clampsizer architecture, section Benches, gives one run 15 s for `tlp` and `ramp` at their slowest corner and 45 s for every other bench, and the whole CI run must stay under 45 minutes on two cores. This page gives the one-core time of every run at the seven corners of `signoff/clamp_lv.toml` and an estimate of the whole `signoff run` from them.
 
-## Run
+### Run
 
 The run decks were made on 2026-12-23 at 00:52 UTC by
 
@@ -19,7 +37,7 @@ The extracted cells file of that run has 16,706 lines, with 16,080 resistors, 21
 
 Each deck was then timed alone by `benches/time_runs.sh build/bench_times/sim 5`, from 00:59 to 01:27 UTC. The script runs every deck twice with `SPICE_USERINIT_DIR` set to the run's `spice/` folder, pinned to core 5 with `taskset`, and keeps the lower wall time. The machine has 8 cores and was shared with other jobs, which ran up to seven ngspice processes at once on the other cores. The load average was 7.0 at the start and 1.8 at the end.
 
-## Wall time of one run
+### Wall time of one run
 
 All times are in seconds on one core.
 
@@ -41,7 +59,7 @@ Instruction counts do not have that noise. Under `valgrind --tool=callgrind` at 
 
 `leak` is a single operating point, so its 2.5 s is almost all the reading of the netlist and the kit's models.
 
-## Mismatch samples
+### Mismatch samples
 
 One mismatch sample of each bench at tt was made by
 
@@ -56,7 +74,7 @@ at 00:56 UTC and timed in the same way from 01:27 to 01:30 UTC, at a load averag
 
 The second `ramp` sample is over the 15 s budget at 15.18 s. A second timing from 01:58 to 02:01 UTC at a load average of 1.0 gave 7.74, 8.55 and 8.17 s for `tlp` and 14.33, 13.13 and 12.40 s for `ramp` in the same order.
 
-## Whole sign-off run
+### Whole sign-off run
 
 We estimate the CI's `signoff run` on two cores from the one-core times above. The runs are the seven spec benches at seven corners, the 60 mismatch samples at the mean of the two measured samples of each bench (12.9 s for `tlp`, 14.9 s for `ramp`), and the faulted rows. `half_discharge_tlp` runs `tlp`, `half_discharge_vftlp` runs `vftlp`, `shorted_delay_resistor` runs `ontime` and `edge_detect_cap` runs `ramp`, each at seven corners, while `open_gate_via` needs only LVS. The faulted runs are counted at the times of the unfaulted design.
 
@@ -75,6 +93,6 @@ The build and the checks were timed on one core in a copy of the repository at c
 
 With the build and the first checks run before everything else and the rest shared evenly between two cores, the whole run takes about 1,120 s, or 19 minutes, against the budget of 45 minutes. The estimate leaves out signoff's own bookkeeping and the unit tests of `make test`. It holds only if the CI machine's cores are about as fast as these, and if every run took twice as long, as the slowest repeats above did, the whole run would take about 37 minutes.
 
-## Earlier schematic run
+### Earlier schematic run
 
 On 2026-12-22 at 22:47 UTC the same benches on the schematic netlist, which has no parasitics, took 0.25 to 0.73 s per run at the five locked corners, with nearly the same numbers of time points as above. A run on the extracted netlist therefore costs 10 to 50 times as much. The transient decks use Gear integration with `reltol=1e-5` and the KLU solver (`.options klu`). On the layout of 22:29 UTC, the `tlp` run at tt took 14.3 s with the default solver and 4.3 s with KLU.

@@ -98,46 +98,46 @@ tclsh veriloga/compare.tcl -benches build/clamp_lv/bench_parameters.spice \
 
 The deviation is (model - extracted) / extracted. The ramp and the leakage rest on subthreshold currents, which move by a decade in 0.1 V of gate, hence their wider tolerance.
 
-### Run of 2026-12-23 23:34 UTC
+### Run of 2026-12-24 20:51 UTC
 
-This run read `build/signoff/clamp_lv/spec/values.csv` as the last sign-off run wrote it at 23:16:44 UTC. It took 1.4 s and passed: 10 figures within their tolerance, no miss, 9 not followed.
+This run read `spec/values.csv` of the pinned clean-clone CI run started at 18:51 UTC, copied into `build/signoff/clamp_lv/`. It passed: 10 figures within their tolerance, no miss, 9 not followed.
 
 | Figure | Where | Model | Extracted | Deviation | Verdict |
 |---|---|---|---|---|---|
-| `tlp.peak_v` | tt | 1.703 | 1.700 | +0.1 % | within |
-| `tlp.peak_v` | slow_cold | 1.734 | 1.855 | -6.5 % | within |
+| `tlp.peak_v` | tt | 1.703 | 1.695 | +0.4 % | within |
+| `tlp.peak_v` | slow_cold | 1.734 | 1.850 | -6.3 % | within |
 | `tlp.plateau_v` | tt | 1.700 | 1.636 | +3.9 % | within |
 | `tlp.plateau_v` | slow_hot | 1.844 | 1.781 | +3.5 % | within |
-| `ontime.gate_on_us` | tt | 1.404 | 1.797 | -21.9 % | within |
-| `ontime.gate_on_us` | fast_hot | 1.108 | 1.245 | -11.0 % | within |
+| `ontime.gate_on_us` | tt | 1.351 | 1.700 | -20.5 % | within |
+| `ontime.gate_on_us` | fast_hot | 1.058 | 1.193 | -11.3 % | within |
 | `powered.retriggers` | tt | 0 | 0 | 0 | within |
-| `ramp.peak_ma` | tt | 0.01069 | 0.01952 | -45.2 % | within |
-| `ramp.peak_ma` | fast_hot_high_passives | 0.1822 | 0.2855 | -36.2 % | within |
+| `ramp.peak_ma` | tt | 0.01069 | 0.01942 | -44.9 % | within |
+| `ramp.peak_ma` | fast_hot_high_passives | 0.1822 | 0.2842 | -35.9 % | within |
 | `leak.idd_ua` | tt temp=125 vdd=1.95 | 0.05192 | 0.2175 | -76.1 % | not followed |
-| `leak.idd_ua` | fast_hot_high_passives temp=125 vdd=1.95 | 0.8408 | 0.8239 | +2.1 % | within |
-| `hbm.peak_v` | tt | 1.630 | 1.828 | -10.8 % | not followed |
+| `leak.idd_ua` | fast_hot_high_passives temp=125 vdd=1.95 | 0.8408 | 0.8238 | +2.1 % | within |
+| `hbm.peak_v` | tt | 1.630 | 1.827 | -10.8 % | not followed |
 | `hbm.peak_v` | slow_cold | 1.752 | 1.976 | -11.3 % | not followed |
-| `vftlp.peak_v` | tt | 2.494 | 3.567 | -30.1 % | not followed |
-| `vftlp.peak_v` | slow_hot_low_passives | 2.837 | 3.991 | -28.9 % | not followed |
+| `vftlp.peak_v` | tt | 2.494 | 3.565 | -30.1 % | not followed |
+| `vftlp.peak_v` | slow_hot_low_passives | 2.837 | 3.990 | -28.9 % | not followed |
 | `powered.peak_v` | tt | 2.251 | 2.719 | -17.2 % | not followed |
-| `powered.peak_v` | fast_cold | 3.300 | 3.561 | -7.3 % | not followed |
-| `powered.settle_us` | tt | 1.905 | 2.885 | -34.0 % | not followed |
-| `powered.settle_us` | fs_cold_high_passives | 3.071 | 4.748 | -35.3 % | not followed |
+| `powered.peak_v` | fast_cold | 3.300 | 3.557 | -7.2 % | not followed |
+| `powered.settle_us` | tt | 1.823 | 2.671 | -31.8 % | not followed |
+| `powered.settle_us` | fs_cold_high_passives | 2.936 | 4.182 | -29.8 % | not followed |
 
-The same model with `-every`, run at 23:34 UTC on the same values, failed with 3 misses among the 53 figures that it follows. The table gives the deviation of each figure that it follows, and of the release.
+The same model with `-every`, run at 20:52 UTC on the same values, failed with 2 misses among the 53 figures that it follows. The table gives the deviation of each figure that it follows, and of the release.
 
 | Corner | tlp peak | tlp plateau | on-time | ramp | leakage | release (not followed) |
 |---|---|---|---|---|---|---|
-| tt | +0.1 % | +3.9 % | -21.9 % | -45.2 % | not followed | -34.0 % |
-| slow_cold | -6.5 % | +3.8 % | -31.4 %, miss | -47.3 % | not followed | -33.2 % |
-| slow_hot | +3.4 % | +3.5 % | -17.8 % | -33.8 % | not followed | -26.9 % |
-| fast_hot | +3.5 % | +3.6 % | -11.0 % | -36.3 % | +2.1 % | -23.1 % |
-| fast_cold | -10.4 %, miss | +4.3 % | -21.3 % | -43.2 % | not followed | -20.6 % |
-| fast_hot_high_passives | +3.5 % | +3.6 % | -9.1 % | -36.2 % | +2.1 % | -18.1 % |
-| fast_cold_high_passives | -7.1 % | +4.3 % | -17.7 % | -13.7 % | not followed | -12.9 % |
-| fs_hot_high_passives | +3.5 % | +3.6 % | -9.5 % | +18.3 % | +6.5 % | -18.8 % |
-| slow_hot_low_passives | +3.5 % | +3.5 % | -20.6 % | -34.2 % | not followed | -29.3 % |
-| fs_cold_high_passives | -7.5 % | +4.0 % | -27.9 %, miss | -45.2 % | not followed | -35.3 % |
+| tt | +0.4 % | +3.9 % | -20.5 % | -44.9 % | not followed | -31.8 % |
+| slow_cold | -6.3 % | +3.8 % | -26.7 %, miss | -47.2 % | not followed | -26.3 % |
+| slow_hot | +3.5 % | +3.5 % | -17.6 % | -33.3 % | not followed | -26.4 % |
+| fast_hot | +3.5 % | +3.6 % | -11.3 % | -35.9 % | +2.1 % | -22.5 % |
+| fast_cold | -10.2 %, miss | +4.3 % | -18.8 % | -43.1 % | not followed | -15.9 % |
+| fast_hot_high_passives | +3.5 % | +3.6 % | -9.2 % | -35.9 % | +2.1 % | -17.9 % |
+| fast_cold_high_passives | -6.9 % | +4.3 % | -15.9 % | -13.5 % | not followed | -7.6 % |
+| fs_hot_high_passives | +3.5 % | +3.6 % | -8.2 % | +19.1 % | +6.5 % | -18.3 % |
+| slow_hot_low_passives | +3.5 % | +3.5 % | -19.9 % | -33.9 % | not followed | -28.4 % |
+| fs_cold_high_passives | -7.3 % | +4.0 % | -24.1 % | -45.1 % | not followed | -29.8 % |
 
 The retriggers were 0 against 0 at every corner. The on-time runs short everywhere, most at 1.0 V and -40 C, because the model leaves out what the sizer's own prediction leaves out, the wiring on `d` and the stages that follow the Schmitt stage. At tt, slow_cold, fast_cold, fast_cold_high_passives and fs_cold_high_passives the extracted TLP peak falls at about 1.7 ns, early on the pulse's rising edge, while the model's peak is at the top of the pulse at 13.75 ns, as the extracted one is at the hot corners. The two are close enough there to pass at 10 % except at fast_cold.
 
@@ -148,7 +148,7 @@ The retriggers were 0 against 0 at every corner. The on-time runs short everywhe
 | `vftlp_peak` | The peak is set within 100 ps by charge sharing on the gate and the rise of the driver chain, which the model reduces to one lag. The model reads 25 to 32 % low. |
 | `hbm_peak` | The extracted peak falls 0.31 to 0.34 ns into the run at every corner, so it is set by how fast the rail's own capacitance charges and the trigger answers. The model has neither that capacitance nor the chain's delay. |
 | `powered_peak` | The peak is set by the driver chain's delay after the NAND's input trips. The extracted peak at tt falls at 2.94 ns, on the pulse's rising edge, while the model's chain delay from the sizer's stage currents is 0.09 ns, so the model clamps earlier and lower. |
-| `powered_settle` | The release starts from the charge that the powered peak leaves on C_delay, and the model does not follow that peak. We first held it to 25 % and it missed by 34 % at tt and 35 % at fs_cold_high_passives, so it is listed here with its figures still printed. |
+| `powered_settle` | The release starts from the charge that the powered peak leaves on C_delay, and the model does not follow that peak. We first held it to 25 % and it missed by 34 % at tt and 35 % at fs_cold_high_passives on the design before the present one, so it is listed here with its figures still printed. |
 | `leakage` away from the corner's set | A point at a temperature or supply away from the set's own is reached only through the tables' mean temperature slope. At tt and 125 C the model reads 76 % low, since the tables hold tt at 27 C only. |
 
 The comparison leaves out the mismatch rows, since the model has no mismatch, `leakage_stretch`, which is the leakage row's figure against a tighter limit, and `area`. When the values hold no `tlp_plateau` row, as in sign-off runs made before that row came in, the plateau is read from the tlp run logs beside the values.

@@ -21,16 +21,16 @@ The on-time leaves out the wiring capacitance on `d`, the delays of the buffer, 
 
 ## Results
 
-`make proof` in the pinned clean-clone CI run of 22:33 UTC, on that run's report (SIGNOFF OPEN, every binding row met at all ten configured corners).
+`make proof` on the report of the pinned clean-clone CI run started at 18:51 UTC on 2026-12-24 (SIGNOFF OPEN, every binding row met at all ten configured corners), run at 19:48 UTC.
 
 | Figure | Deviation, least | Deviation, greatest | Worst corner |
 |---|---|---|---|
-| `tlp.plateau_v` | +3.6 % | +4.3 % | `fast_cold` |
-| `tlp.peak_v` | -10.5 % | +3.4 % | `fast_cold` |
-| `vftlp.peak_v` | -18.7 % | -14.6 % | `fs_cold_high_passives` |
-| `ontime.gate_on_us` | -27.8 % | -8.0 % | `slow_cold` |
+| `tlp.plateau_v` | +3.6 % | +4.3 % | `fast_cold_high_passives` |
+| `tlp.peak_v` | -10.3 % | +3.4 % | `fast_cold` |
+| `vftlp.peak_v` | -18.6 % | -14.6 % | `fs_cold_high_passives` |
+| `ontime.gate_on_us` | -22.6 % | -7.4 % | `slow_cold` |
 
-No figure missed by more than 30 %. The on-time at `slow_cold` comes closest, 2.300 us predicted against 3.186 us extracted. The partial run `signoff run signoff/clamp_lv.toml --only pex,spec` of 21:58 UTC, before the `tlp_plateau` row, gave the same spread, with the plateau read from the TLP bench's logs.
+No figure missed by more than 30 %. The on-time at `slow_cold` comes closest, 2.216 us predicted against 2.864 us extracted.
 
 ## The halved discharge device
 
