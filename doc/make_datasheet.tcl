@@ -37,6 +37,12 @@ namespace eval datasheet {
         discharge {discharge {discharge device, VDD to VSS}}
     }
 
+    # What a weaker supply than the powered bench's does to the release, where
+    # a run has shown it
+    variable weak_supply {
+        clamp_lv {, and behind 100 Ohm it fails the 5 us row at `fs_cold_high_passives`}
+    }
+
     # Ports by their LEF use
     variable connections {
         POWER {the domain's supply, the rail the clamp protects}
@@ -643,6 +649,13 @@ proc datasheet::document {paths report table_rows sizes lef domain record} {
             at [places [dict get $tightest places] [dict get $tightest count]], [format %.1f [dict get $tightest percent]] % from its limit."
     }
     lappend lines ""
+    lappend lines "The very fast TLP row is measured with a 2 A current pulse whose edges are straight, 0 to 100 % in 125 ps\
+        (100 ps from 10 to 90 %). A smoother edge with the same 10 to 90 % rise, such as a Gaussian one, gives a higher\
+        peak and fails the row at `slow_hot_low_passives`." ""
+    variable weak_supply
+    set weaker [expr {[dict exists $weak_supply $block] ? [dict get $weak_supply $block] : ""}]
+    lappend lines "The powered rows are measured with the rail supplied through 10 Ohm and the pulse from a current source.\
+        Behind a weaker supply the release takes longer$weaker." ""
     if {[llength $stretch]} {
         lappend lines "### Stretch rows" ""
         lappend lines {*}[spec_table $stretch] ""

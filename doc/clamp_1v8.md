@@ -30,6 +30,10 @@ The block is 5998 um2 against clamp_lv's 5962 um2.
 | `tlp_peak_mismatch` | 1.691 V | tt, 30 samples | at most 3.3 V | 49 % |
 | `ramp_current_mismatch` | 0.021 mA | tt, 30 samples | at most 1 mA | 98 % |
 
+The very fast TLP row is measured with a 2 A current pulse whose edges are straight, 0 to 100 % in 125 ps (100 ps from 10 to 90 %). A smoother edge with the same 10 to 90 % rise, such as a Gaussian one, gives a higher peak and fails the row at `slow_hot_low_passives`.
+
+The powered rows are measured with the rail supplied through 10 Ohm and the pulse from a current source. Behind a weaker supply the release takes longer.
+
 The stretch rows `area` (5998 um2 against 4000) and `powered_peak` (3.516 V at `fast_cold` against 3.3 V) are missed, as for clamp_lv. Six of the seven faults were caught. `half_discharge_tlp` was not, since half the discharge device still holds the TLP row at 2.631 V, and it stands in `signoff/pending`.
 
 On that run's report `make DOMAIN=1v8 proof` passed, with the worst deviation -18.4 % on the very fast TLP peak at `fs_cold_high_passives`, and `make DOMAIN=1v8 model-compare` passed with 10 figures within their tolerance.

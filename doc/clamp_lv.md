@@ -20,7 +20,7 @@ The N-well of VDD runs from (76.94, 28.27) to (137.265, 42.05) um, 0.12 um from 
 | VDD | INOUT | POWER | nwell, li1, met1, met2, met3, met4 | met2 left, right, top; met3 top; met4 top | the domain's supply, the rail the clamp protects |
 | VSS | INOUT | GROUND | li1, met1, met2, met3, met4 | met2 left, right, bottom; met3 bottom; met4 bottom | the domain's ground |
 
-From `lef/clamp_lv.lef` (file modified 2026-12-24 17:02 UTC). The edges are those that a pin's rectangles on a metal layer touch.
+From `lef/clamp_lv.lef` (file modified 2026-12-24 21:02 UTC). The edges are those that a pin's rectangles on a metal layer touch.
 
 ## Specification
 
@@ -46,6 +46,10 @@ Each row's worst figure is the worst of its values in `spec/values.csv` over eve
 
 The run meets every binding row.
 The tightest is `vftlp_peak`, 3.99 V at `slow_hot_low_passives`, 0.2 % from its limit.
+
+The very fast TLP row is measured with a 2 A current pulse whose edges are straight, 0 to 100 % in 125 ps (100 ps from 10 to 90 %). A smoother edge with the same 10 to 90 % rise, such as a Gaussian one, gives a higher peak and fails the row at `slow_hot_low_passives`.
+
+The powered rows are measured with the rail supplied through 10 Ohm and the pulse from a current source. Behind a weaker supply the release takes longer, and behind 100 Ohm it fails the 5 us row at `fs_cold_high_passives`.
 
 ### Stretch rows
 
@@ -95,7 +99,7 @@ From `build/clamp_lv/sizes.tcl`, written by bin/clampsizer (file modified 2026-1
 | Area of the LEF's size | 5957 um2 |
 | Area of the `area` row (`the bounding box of clamp_lv`) | 5962 um2 |
 
-From `lef/clamp_lv.lef` (file modified 2026-12-24 17:02 UTC) and the `area` row of the sign-off run above.
+From `lef/clamp_lv.lef` (file modified 2026-12-24 21:02 UTC) and the `area` row of the sign-off run above.
 
 The sizer asks each strap layer on the discharge path to be this wide for the whole pulse current, the wider of the TLP and the very fast TLP, and `make check-straps` measures the drawn straps against it.
 
